@@ -13,8 +13,11 @@
 //   one at least 3 cycles shorter gives a 1 and a 0, and the threshold is their midpoint,
 //   so a width distortion common to both cancels (design review R9). Until such a pair
 //   arrives the older mark is dropped and the next pair is tried, so two 1s of an earlier
-//   frame never teach a wrong threshold. Each later such pair teaches it again, so it follows
-//   the marks' widths as they drift while the adaptive threshold THR settles.
+//   frame never teach a wrong threshold. Once learned, the threshold follows the decisions:
+//   each decoded mark replaces the remembered width of its class (0 or 1), and the threshold is
+//   the midpoint of the latest 0-mark and the latest 1-mark, so it follows the marks' widths as
+//   they drift while the adaptive threshold THR settles, also through a run of 1s (an all-ones
+//   address has no 1-then-0 pair after the preamble).
 // - Marks of 2 to 15 cycles are valid; shorter ones are glitches and are ignored; a longer
 //   one, a rising-edge period outside 12 to 20 cycles, or 24 cycles without a rising edge
 //   clears the history and the learned threshold.
@@ -78,6 +81,7 @@ module nunok_logic (
   // Learning and history.
   logic       learned, have_prev, pend0;
   logic [3:0] prev_w;
+  logic [3:0] last0_w, last1_w; // latest decoded 0-mark and 1-mark
   logic [4:0] thr_sum;     // 1-mark + 0-mark width: a mark is a 1 when 2*width > thr_sum
   logic [11:0] hist;
   logic [3:0] nbits;       // decoded bits held, saturates at 12
@@ -123,6 +127,8 @@ module nunok_logic (
       have_prev   <= 1'b0;
       pend0       <= 1'b0;
       prev_w      <= '0;
+      last0_w     <= '0;
+      last1_w     <= '0;
       thr_sum     <= '0;
       hist        <= '0;
       nbits       <= '0;
@@ -161,12 +167,23 @@ module nunok_logic (
           learned <= 1'b0;
           nbits   <= '0;
         end else if (teach) begin
-          // A 1-mark and the shorter mark after it: (re)learn the threshold, so it follows the
-          // widths as they drift while THR settles (an address of many 1s shortens its marks).
+          // A 1-mark and the shorter mark after it: (re)learn the threshold from the pair.
           thr_sum <= 5'(prev_w) + w;
+          last1_w <= prev_w;
+          last0_w <= w[3:0];
           if (!learned) begin
             learned <= 1'b1;
             pend0   <= 1'b1;
+          end
+        end else if (learned) begin
+          // A decoded mark: it replaces the latest mark of its class, and the threshold moves to
+          // the midpoint of the latest 0 and 1, so it follows drifting widths (second review, case 1).
+          if (push_bit) begin
+            last1_w <= w[3:0];
+            thr_sum <= 5'(last0_w) + w;
+          end else begin
+            last0_w <= w[3:0];
+            thr_sum <= 5'(last1_w) + w;
           end
         end
       end

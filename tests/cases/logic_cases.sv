@@ -7,6 +7,13 @@
 //                bench, schematic): the 1-marks shrink from 1545 ns to 1180 ns as THR climbs toward
 //                the marks' mean, so a threshold learned from the first pair alone (1545/770 ns)
 //                reads late 1s as 0s. WAKE must rise (case 1).
+//  all_ones_drift_ss_hot: ADDR = 0xFF with 1-marks that shrink from 1550 ns to 1060 ns (8.5
+//                cycles), as an all-ones frame at ss_hot, -30 dBm, did on transistors when THR climbed
+//                toward two thirds of the step and the comparator's delay grew with the falling
+//                overdrive. Both preamble pairs teach about 9.25 cycles, and no 1-then-0 pair
+//                follows, so a threshold learned from pairs alone reads the late 1s as 0s; these
+//                widths are written to that description (first and last 1-mark, the preamble's
+//                threshold), not copied from a run. WAKE must rise (case 1).
 //  cmpo_gated:   TEST high, CMP toggling while SETTLE is high (as a start-up offset could make it):
 //                CMPO must show no edge until SETTLE falls (case 3), and follow CMP after.
 // Prints "failures = N" for the sign-off row and one line per failed check.
@@ -43,6 +50,16 @@ module logic_cases;
     end
   endtask
 
+  // From reset: EN rises 1 us in, the marks of widths[] start 10 us after; WAKE must rise.
+  task automatic widths_wake(input string name);
+    en = 0; #1000;
+    fork
+      begin #1000 en = 1; end
+      begin #11000 send_widths; end
+    join
+    #3000 check(wake === 1'b1, {name, ": WAKE did not rise"});
+  endtask
+
   task automatic check(input bit ok, input string what);
     if (!ok) begin
       failures = failures + 1;
@@ -64,15 +81,16 @@ module logic_cases;
     join
     #3000 check(wake === 1'b0, "back_to_back_other: WAKE rose on a frame one bit away");
     // all_ones_drift: widths from the tt frame of 0xFF at -30 dBm (bit slots 0 to 11).
-    en = 0; addr = 8'hFF; #1000;
+    addr = 8'hFF;
     widths[0] = 1545.0; widths[1] = 770.0;  widths[2] = 1390.0;  widths[3] = 670.0;
     widths[4] = 1345.0; widths[5] = 1280.0; widths[6] = 1240.0;  widths[7] = 1215.0;
     widths[8] = 1200.0; widths[9] = 1185.0; widths[10] = 1185.0; widths[11] = 1180.0;
-    fork
-      begin #1000 en = 1; end
-      begin #11000 send_widths; end
-    join
-    #3000 check(wake === 1'b1, "all_ones_drift: WAKE did not rise");
+    widths_wake("all_ones_drift");
+    // all_ones_drift_ss_hot: preamble pairs (1550, 770) and (1500, 810) teach ~9.25 cycles.
+    widths[0] = 1550.0; widths[1] = 770.0;  widths[2] = 1500.0;  widths[3] = 810.0;
+    widths[4] = 1420.0; widths[5] = 1340.0; widths[6] = 1270.0;  widths[7] = 1210.0;
+    widths[8] = 1160.0; widths[9] = 1110.0; widths[10] = 1080.0; widths[11] = 1060.0;
+    widths_wake("all_ones_drift_ss_hot");
     addr = 8'hA5;
     // cmpo_gated: TEST high, CMP toggling every 300 ns from before EN rises.
     en = 0; test = 1; #1000;
