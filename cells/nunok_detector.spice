@@ -2,6 +2,11 @@
 * wake-up receiver. RFIN's DC is 0 V through the board's series inductor.
 * ENV rises with signal; the chain VTOP -> a1 -> V1 -> a2 -> ENV carries the ENV sink's
 * current; a scaled replica chain VTOP -> VREF sets ENV's rest to about VREF.
+* Headroom: the four stacked junctions need VTOP ~0.98 V at tt but ~1.3 V at ss_cold (0 C, ss,
+* VREF 0.24 V), more than 1.08 V gives, so at ss_cold the top source runs out of Vds and the chain
+* carries ~30-40 nA (doc/failures.md: three attempts; the row is pending). Start-up there is still
+* quick: the booster below lifts VTOP to the rail and ENV settles within ~2 us.
+* Strong signals: a clamp from ENV into VREF (XMCL) compresses the -10 dBm envelope (review R3).
 * EN = 0: IB gate to VDDA (every PMOS off), ENV clamped to VSSA, VTOP left to the chains.
 * Junction areas: as = ad = W*0.29u, ps = pd = 2*(W+0.29u).
 .subckt nunok_detector RFIN ENV IB VDDA VSSA EN
@@ -29,11 +34,12 @@ XCTOP VTOP VSSA cap_cmim w=23u l=23u
 XCC1 RFIN A1 cap_cmim w=8.2u l=8.2u
 XD1 VTOP VTOP A1 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XD2 A1 A1 V1 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XCH1 V1 VSSA cap_cmim w=3u l=3u
+* CH1 holds V1, stage two's reference, against the RF that D2's and D3's capacitances couple in:
+* 54 fF (was 13.5 fF) raised the -30 dBm step at tt from 115 to 129 mV
+XCH1 V1 VSSA cap_cmim w=6u l=6u
 XCC2 RFIN A2 cap_cmim w=8.2u l=8.2u
 XD3 V1 V1 A2 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XD4 A2 A2 ENV VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Cw1 ENV VSSA 3f
 
 * ---- replica, 25 nA: same current density (W/5), ends on the VREF diode
 XR1 VTOP VTOP R1 VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -45,14 +51,28 @@ XMR VREF VREF VSSA VSSA sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.5
 * ENV's fall is this current slewing ENV, Cc2, V1 and Cc1's share of charge (~0.3 pF)
 XMS ENV VREF VSSA VSSA sg13_lv_nmos w=1u l=4u m=6 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * ---- start-up boost: after EN rises the chain's caps (CTOP, Cc1, Cc2, ~1 pC) would take
-* ~7 us on 150 nA. EN's edge kicks BG up through CKICK (no static current); the NMOS
-* follower MBST then charges VTOP with microamps. As VREF nears its rest MNB (4 x the
-* VREF diode, ~100 nA) drains BG and the follower turns off; it stays off (BG at VSSA).
-XCKICK EN BG cap_cmim w=10u l=10u
-XMNB BG VREF VSSA VSSA sg13_lv_nmos w=1u l=4u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMBST VDDA BG VTOP VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* EN = 0 holds BG at VSSA (weak, so it does not eat EN's kick)
+* ~7 us on 150 nA. A comparator on the replica's current runs a PMOS booster: MPJ sources 25 nA
+* into BG, MNB (2 x the VREF diode) sinks twice the replica's current, so BG is high, H low and
+* the booster on until the replica carries 12.5 nA (VTOP ~0.1 V short of its rest); then BG
+* falls and the booster is off (at rest MNB sinks 50 nA against 25: BG ~20 mV). The earlier EN-kicked
+* NMOS follower could lift VTOP only to ~0.6 V at ss_cold (its gate is at most VDDA).
+* Static cost: MPJ's 25 nA. At ss_cold, where the chain cannot reach its current, the
+* booster stays on and VTOP sits at the rail.
+XMPJ BG IB VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMNB BG VREF VSSA VSSA sg13_lv_nmos w=1u l=4u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* BG -> H inverter: L = 1u keeps its crowbar current small while BG crosses
+XBIP H BG VDDA VDDA sg13_lv_pmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XBIN H BG VSSA VSSA sg13_lv_nmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* booster: W/L 1, a few microamps into CTOP at start-up, so VTOP rises at ~2-3 V/us
+XMPBST VTOP H VDDA VDDA sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* EN = 0 holds BG at VSSA, so H is high and the booster off in power-down
 XMBC BG ENB VSSA VSSA sg13_lv_nmos w=0.15u l=2u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* ENV clamp (review R3): a diode from ENV into the VREF diode. At rest ENV = VREF, so it is off;
+* a strong mark lifts ENV one replica junction above rest and its current raises VREF, which the
+* six-unit sink multiplies: a -10 dBm mark at tt peaks at 0.68 V, not 1.0 V, and falls to
+* mid-step in 138 ns, not 314 ns. W/L 0.5/1 (1/8 of a replica unit) keeps the -30 dBm step:
+* 123 mV at tt against 129 without it, 66 mV at ff_hot (96), where the junctions are lowest.
+XMCL ENV ENV VREF VSSA sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * EN = 0 clamps ENV to VSSA
 XMCE ENV ENB VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 

@@ -39,7 +39,7 @@ Vpre PS 0 0.75
 XMPA VSSA SIG PS PS sg13_lv_pmos w=8u l=2.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMPB VSSA THR PS PS sg13_lv_pmos w=8u l=2.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
-.save v(ENV) v(RFIN) i(Vdd)
+.save v(ENV) v(RFIN) i(Vdd) v(VDDA) v(xdet.vtop) v(xdet.vref)
 .control
 tran 0.05n 9.5u 0 0.1n
 meas tran env_rest_v find v(env) at=5.95u
@@ -68,5 +68,15 @@ print rfin_min_v
 print idd_na
 print env_1us
 print env_2us
+* headroom: the top source's Vds (VDDA - VTOP) at rest, and ENV 5 us after EN (when SETTLE falls)
+meas tran vdd_v find v(vdda) at=5.95u
+meas tran vtop_v find v(xdet.vtop) at=5.95u
+meas tran vref_v find v(xdet.vref) at=5.95u
+meas tran env_5us find v(env) at=5.5u
+let vtop_vds_mv = (vdd_v - vtop_v) * 1000
+let env_5us_err_mv = (env_5us - env_rest_v) * 1000
+print vtop_vds_mv
+print vref_v
+print env_5us_err_mv
 .endc
 .end
