@@ -3,10 +3,14 @@
 #
 #   make                      the main job: the frame bench at tt, -30 dBm, own address; prints WAKE
 #   make logic                build the logic for ngspice's d_cosim (Icarus)
+#   make layout               draw the core (layout/core.py, KLayout) into build/gds/
+#   make layout-png           the same, and the cells' pictures in doc/
 #   make sim BENCH=frame CORNER=ss_cold [AT=pin_dbm=-10]   one bench at one corner
 #   make blocks CORNER=tt     every block bench at one corner
 #   make restart-corners      the restart bench at every corner (recorded, not in CI)
-#   make test                 what CI runs: build, then `signoff run` on each configuration
+#   make crossings            every block bench at ss_cold and at ff, 70 C, 1.08 V (recorded, not in CI)
+#   make test-scripts         tests of the measurement scripts (tests/test_scripts.py)
+#   make test                 what CI runs: logic and layout, the scripts' tests, then `signoff run` on each configuration
 #   make clean
 
 SHELL := /bin/bash
@@ -20,7 +24,7 @@ AT ?=
 VVP := build/logic/nunok_cosim.vvp
 RTL := rtl/nunok_logic.sv tb/nunok_cosim.sv
 
-.PHONY: all run logic sim blocks restart-corners test clean check-names
+.PHONY: all run logic layout layout-png test-scripts sim blocks restart-corners crossings test clean check-names
 
 all: run
 
@@ -29,6 +33,14 @@ $(VVP): $(RTL)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
 logic: $(VVP)
+
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT_RUN) -rd png=0 -r layout/core.py
+
+layout-png:
+	$(KLAYOUT_RUN) -r layout/core.py
 
 run: $(VVP)
 	signoff sim $(CONFIG) frame_main --corner tt
@@ -50,7 +62,19 @@ blocks: $(VVP)
 restart-corners: $(VVP)
 	set -e; for c in $(CORNERS); do signoff sim $(CONFIG) restart --corner $$c; done
 
-test: $(VVP)
+# Crossings of the corners: fast transistors hot at the low supply (the ff_hot corner at 1.08 V),
+# and slow and cold (the ss_cold corner). signoff's --at sets vdd, temp or a parameter, not the
+# passives' corner apart from the transistors', so that crossing is not run here.
+crossings: $(VVP)
+	set -e; for b in $(BLOCKS); do \
+	  signoff sim $(CONFIG) $$b --corner ss_cold --out build/crossings/$$b-ss_cold; \
+	  signoff sim $(CONFIG) $$b --corner ff_hot --at vdd=1.08 --out build/crossings/$$b-ff_1v08; \
+	done
+
+test-scripts:
+	python3 tests/test_scripts.py
+
+test: $(VVP) layout test-scripts
 	bash scripts/signoff_all.sh
 
 clean:

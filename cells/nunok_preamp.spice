@@ -33,8 +33,4 @@ XMN4 OUTP NREF VSSA VSSA sg13_lv_nmos w=10.5u l=8u ng=21 as=3.045p ad=3.045p ps=
 * input); 2 um2 of gate keeps the output pole near 3 MHz; offset share ~0.55 mV at the input
 XMN1 OUTN OUTN VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMN2 OUTP OUTP VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-* wire loads: outputs route to the comparator, IB comes from the bias block
-CwOP OUTP VSSA 2f
-CwON OUTN VSSA 2f
-CwIB IB VSSA 2f
 .ends nunok_preamp

@@ -33,8 +33,4 @@ XMIN ENB EN VSSA VSSA sg13_lv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u
 * and 0.3/4 SIG clamp, 2.4 um2, drew ~10 nA in power-down), so each is 0.15/0.5 (0.075 um2).
 XMCT THR ENB CT   VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMCU CT  ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-* estimated wire loads: ENV, SIG and THR run to the detector and the preamp
-CwENV ENV VSSA 3f
-CwSIG SIG VSSA 3f
-CwTHR THR VSSA 3f
 .ends nunok_threshold

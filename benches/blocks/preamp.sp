@@ -6,7 +6,7 @@
 * common-mode range 0-0.45 V (differential +-2 mV DC): gain_min_db, vocm_min_mv, vocm_max_mv.
 .include ../../cells/nunok_preamp.spice
 .include ../../cells/nunok_comparator.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* the kit buffer sg13g2_buf_1 comes from signoff, which supplies the kit cells (as benches/frame.sp)
 
 .param vcm=0.2
 * supplies: the preamp has its own source so its current is read alone

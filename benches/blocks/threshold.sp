@@ -1,7 +1,7 @@
 * nunok_threshold block bench: ENV through 0.5 MOhm, real bias sink, preamp gate loads, SETTLE from a kit buffer
 .include ../../cells/nunok_threshold.spice
 .include ../../cells/nunok_bias.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* the kit buffer sg13g2_buf_1 comes from signoff, which supplies the kit cells (as benches/frame.sp)
 
 .param tr=5n ten=1u tstep=10u
 * supplies: the threshold and the bias on their own sources so each current can be read

@@ -1,0 +1,125 @@
+"""Tests of the measurement scripts scripts/count_edges.py and scripts/startup_post.py.
+
+Each script is run as the benches run it (a post script reading its waveform file in $SIGNOFF_DIR)
+on waveforms written here with known answers, and on files that must make it fail (missing,
+garbled, incomplete). Run from the project's root: python3 tests/test_scripts.py. Prints one line
+a check and 'failures = N'; exits non-zero on any failure.
+"""
+import os
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+failures = 0
+
+
+def check(ok, what):
+    global failures
+    print(("ok    " if ok else "FAIL  ") + what)
+    if not ok:
+        failures += 1
+
+
+def run(script, folder):
+    """Run a post script with SIGNOFF_DIR = folder; returns (exit code, {name: value})."""
+    env = dict(os.environ, SIGNOFF_DIR=folder)
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", script)], env=env,
+                       capture_output=True, text=True)
+    figures = {}
+    for line in p.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name.strip()] = float(value)
+    return p.returncode, figures
+
+
+def wrdata(path, t, vectors):
+    """ngspice's wrdata layout: a time column before each vector."""
+    cols = []
+    for v in vectors:
+        cols += [t, v]
+    np.savetxt(path, np.column_stack(cols))
+
+
+def check_bad_files(script, name):
+    """A missing and a garbled waveform file must each make the script fail."""
+    with tempfile.TemporaryDirectory() as d:
+        code, _ = run(script, d)
+        check(code != 0, f"{script}: a missing {name} fails")
+        with open(os.path.join(d, name), "w") as f:
+            f.write("0 0 0 x\nnot numbers\n")
+        code, _ = run(script, d)
+        check(code != 0, f"{script}: a garbled {name} fails")
+
+
+def pulse(t, start, stop, level):
+    return np.where((t >= start) & (t < stop), level, 0.0)
+
+
+def test_count_edges():
+    vdd = 1.2
+    t = np.arange(0, 11e-6, 1e-9)
+    en = np.where(t >= 1e-6, vdd, 0.0)
+    settle = np.where(t < 6.25e-6, vdd, 0.0)
+    # CMP: one full pulse while SETTLE is high, two after it falls, and one that reaches only half
+    # the supply (inside the 30-70 % band: no edge)
+    cmp = (pulse(t, 3e-6, 3.2e-6, vdd) + pulse(t, 7e-6, 7.5e-6, vdd) + pulse(t, 9e-6, 9.1e-6, vdd)
+           + pulse(t, 10e-6, 10.2e-6, vdd / 2))
+    with tempfile.TemporaryDirectory() as d:
+        wrdata(os.path.join(d, "quiet.txt"), t, [cmp, settle, en])
+        code, f = run("count_edges.py", d)
+        check(code == 0, "count_edges: a clean file runs")
+        check(f.get("edges") == 4, f"count_edges: 4 edges after SETTLE falls (read {f.get('edges')})")
+        check(f.get("edges_from_en") == 6, f"count_edges: 6 edges from EN's rise (read {f.get('edges_from_en')})")
+        check(abs(f.get("settle_fall_us", 0) - 6.25) < 0.01, "count_edges: SETTLE falls at 6.25 us")
+        # EN stuck low (its column all zero) -> must fail
+        wrdata(os.path.join(d, "quiet.txt"), t, [cmp, en, np.zeros_like(t)])
+        code, _ = run("count_edges.py", d)
+        check(code != 0, "count_edges: a run whose EN never rose fails")
+    check_bad_files("count_edges.py", "quiet.txt")
+
+
+def rise(t, start, tau, final):
+    return np.where(t > start, final * (1 - np.exp(-(t - start) / tau)), 0.0)
+
+
+def test_startup_post():
+    t = np.arange(0, 25e-6, 2e-9)
+    t_en, t_ramp_end = 1e-6, 11e-6
+    # copy A's lines settle with tau 0.5, 1.0, 0.25, 0.25 us: within 5 % after tau ln 20
+    a = [rise(t, t_en, tau, 25e-9) for tau in (0.5e-6, 1.0e-6, 0.25e-6, 0.25e-6)]
+    # copy B's lines, timed from the end of the supply ramp, tau 0.3 us (and one of 0.2)
+    b = [rise(t, t_ramp_end, tau, -25e-9) for tau in (0.3e-6, 0.2e-6, 0.2e-6, 0.2e-6)]
+    supplies = [np.full_like(t, -i) for i in (50e-9, 225e-9, 0.1e-9, 350e-9, 180e-9, 50e-9)]
+    env = 0.16 * (1 - np.exp(-np.clip(t - t_en, 0, None) / 0.4e-6))
+    vectors = a + b + supplies + [env]
+    ln20 = np.log(20)
+    with tempfile.TemporaryDirectory() as d:
+        wrdata(os.path.join(d, "startup.txt"), t, vectors)
+        code, f = run("startup_post.py", d)
+        check(code == 0, "startup_post: a clean file runs")
+        # the 100 ns window lags a rising current by about 50 ns: 0.1 us of tolerance
+        check(abs(f.get("settle_en_us", 0) - 1.0 * ln20) < 0.1,
+              f"startup_post: EN settling {1.0 * ln20:.3f} us, the slowest line (read {f.get('settle_en_us')})")
+        check(abs(f.get("settle_ramp_us", 0) - 0.3 * ln20) < 0.1,
+              f"startup_post: ramp settling {0.3 * ln20:.3f} us from the ramp's end (read {f.get('settle_ramp_us')})")
+        check(abs(f.get("settle_us", 0) - 1.0 * ln20) < 0.1, "startup_post: settle_us is the worse of the two")
+        check(abs(f.get("ib_det_na", 0) - 25.0) < 0.01, "startup_post: IB_DET's final current 25 nA")
+        check(abs(f.get("idd_det_na", 0) + 225.0) < 0.01, "startup_post: the detector's supply current, column 9")
+        check(abs(f.get("env_settle_us", 0) - 0.4 * np.log(32)) < 0.02,
+              f"startup_post: ENV within 5 mV of rest after {0.4 * np.log(32):.3f} us (read {f.get('env_settle_us')})")
+        # one vector short -> must fail
+        wrdata(os.path.join(d, "startup.txt"), t, vectors[:-1])
+        code, _ = run("startup_post.py", d)
+        check(code != 0, "startup_post: a file with 14 vectors fails")
+    check_bad_files("startup_post.py", "startup.txt")
+
+
+if __name__ == "__main__":
+    test_count_edges()
+    test_startup_post()
+    print(f"failures = {failures}")
+    sys.exit(1 if failures else 0)

@@ -103,3 +103,96 @@ Each entry: what failed, the cause, the fix. Newest last.
 - Also measured: without the preamp's gate on SIG the -30 dBm fall drops from 199 to 117 ns, so
   SIG's ~0.2 pF draining back through R_s is most of the tail.
 - Next: a compressing detector stage or a faster SIG path; the row stays pending.
+
+## Detector at ss_cold: the four-junction stack does not fit in 1.08 V, open after three attempts
+- What: at ss_cold (ss, 1.08 V, 0 C) the detector's top source has no Vds left (VTOP 1.073 V), the
+  chain carries 30-100 nA for 175, ENV settles late and the own address at -30 dBm raises no WAKE.
+- Cause, measured with VTOP forced by a DC source (scratch deck, schematic): for its 200 nA the
+  chain needs VTOP = 1.16 V even with junctions of 4x lower current density (VREF alone is 0.24 V
+  there: the 1u/4u diode at 0 C, ss), about 1.3 V with the present 2u/0.5u units. Each junction
+  costs ~0.23-0.28 V at ss_cold (the upper ones ~70 mV more through body effect). A PMOS junction
+  with its well on its source needs 0.34 V, a DTMOS PMOS (gate, drain and well tied) 0.28 V, and
+  the junction length (0.2-2 um at equal area) moves the drop by under 10 mV: no junction type
+  fits four high.
+- Attempt 1 (detector bench): junction units 2x, 3x, 4x wider with the coupling caps scaled alike
+  (so the RF division holds) and the tuning cap reduced to keep RFIN's capacitance: 4x gave the top
+  source 105 mV of Vds 5 us after EN only because the chain had not yet reached its equilibrium
+  (1.16 V); the tt step fell from 115 to 76 mV (97 mV with a 10 um mid-node cap) and the fall to
+  mid-step grew from 204 to ~430 ns (the ladder's charge grows with the caps).
+- Attempt 2: a start-up booster (a comparator on the replica's current drives a PMOS from VDDA)
+  so that ENV settles within ~2 us at ss_cold whatever the chain's current; frames at ss_cold,
+  -30 dBm, own address, with 1x, 2x and 4x junctions: no WAKE in any (CMP 1797-1834 ns for the
+  first 1-mark and 1419-1508 ns for the 0-mark of 667 ns). A saved-node rerun (4x) shows why: the
+  mark pulls VTOP down 60 mV, the starved top source refills it after the mark and keeps feeding
+  the chain, so ENV is still 55 mV up at the next mark, SIG - THR never goes negative in the 667 ns
+  gap, and the saturated preamp adds ~200 ns: the marks merge.
+- Attempt 3: ENV's sink from a fixed NMOS reference (a PMOS copy of IB into its own diode) rather
+  than a mirror of VREF, so a starved chain no longer loses its sink: the booster's overshoot then
+  stays on ENV (a fixed sink drains it slowly: ENV 47 mV above rest at tt after 5 us, step 58 mV).
+  Not kept.
+- Kept: the booster (settling at ss_cold within ~2 us, env_5us_err_mv -0.17 at ss_cold) and a
+  mid-node hold cap of 54 fF (step +12 % at tt). The row stays pending with its figure; a detector
+  that fits needs fewer stacked junctions or junctions biased by a replica of their threshold.
+
+## Detector at -10 dBm: third attempt, an ENV clamp into the replica's VREF
+- What: as the entry above ("marks stretched past the decoder's limit").
+- Attempt 3: a diode-connected NMOS from ENV into the VREF diode. At rest ENV = VREF and it is
+  off; a strong mark drives current into VREF, which the six-unit sink multiplies, so ENV is
+  compressed and falls faster. Full size (a replica unit, 2u/0.5u) halved the -30 dBm step at
+  ff_hot (96 to 49 mV); 1/8 of it (0.5u/1u) keeps 66 mV there and 123 mV at tt (129 without).
+  Detector bench at tt: -10 dBm mark 0.68 V (was 1.0 V), fall to mid-step 138 ns (314 ns).
+  Frames (schematic): own address at -10 dBm raises WAKE at tt and ff_hot (it missed at three of
+  four corners before); ss_cold is as the entry above. Kept.
+
+## Detector: the EN-kicked start-up follower could not reach VTOP at ss_cold
+- What: after EN rises at ss_cold VTOP stopped at ~0.6 V and the 200 nA top source took ~5 us for
+  the rest.
+- Cause: the NMOS follower's gate (BG, kicked by EN through a cap) is at most VDDA, so VTOP stops a
+  threshold (with body effect, ~0.45 V) below it.
+- Fix: a PMOS booster from VDDA, driven through an inverter by BG, which a 25 nA PMOS copy pulls
+  up and MNB (twice the replica's current) pulls down: on until the replica carries 12.5 nA. The
+  first try kept the 150 fF kick cap on BG, which drained too slowly and let VTOP overshoot (ENV
+  rest 0.20 V at ss_cold); without the cap BG is a few fF and follows the replica.
+
+## Logic: a threshold learned from pairs missed drifting 1s
+- What: an all-ones frame at ss_hot, -30 dBm (CI run of b815841) raised no WAKE: the 1-marks
+  shrank from 1.55 to 1.06 us while the threshold from the preamble stayed at ~9.25 cycles.
+- Cause: an all-ones address has no 1-then-0 pair after the preamble, so nothing relearned; a
+  0-then-1 pair alone would not do either (the 1s keep shrinking after it).
+- Fix: once learned, each decoded mark replaces the latest width of its class and the threshold is
+  the midpoint of the latest 0 and 1. Case all_ones_drift_ss_hot in tests/cases/logic_cases.sv
+  fails the old rule and passes the new. Frame at ss_hot, 0xFF, -30 dBm (schematic): WAKE rose.
+
+## Layout: the kit's ptap1 beside an NMOS changed the NMOS's extracted width
+- What: LVS of nunok_preamp failed: a 2 um NMOS read as 1.595 um.
+- Cause: ptap1's Substrate marker (40/0) next to the device it ties.
+- Fix: tap strips drawn from Activ, pSD, Cont and Metal1 in layout/core.py (n-well taps alike).
+
+## Layout: the preamp's outputs side by side lost half its bandwidth
+- What: first preamp layout, extracted: -3 dB at 0.96 MHz (3.06 MHz on the schematic).
+- Cause: OUTN and OUTP tracks ran side by side in every row with NREF beside them (22 fF between
+  the outputs); a later try with two rows facing one output band interleaved their drain stubs
+  (5.5 fF between the outputs, no gain left).
+- Fix: OUTN runs above each row and OUTP below, gates share one poly band (row pitch 1.4 to
+  0.71 um). 1.90 MHz at tt extracted, still under the plan's 2 MHz (open; each output keeps about
+  64 um of Metal2 and 90 um of Metal1 edge).
+
+## Layout: SETTLE's wire kicked THR
+- What: threshold extracted, THR 0.82 mV off ENV's rest when SETTLE fell (budget 1 mV), then
+  -1.13 mV with SETTLE moved to a Metal2 line level with the switch's gate.
+- Cause: 1 fF from a SETTLE stub to the switch's ENV stub (ENV dipped 8 mV), then 0.58 fF into THR.
+- Fix: SETTLE reaches the gate by Metal3 on the far side of the switch: +0.07 mV at tt.
+
+## Layout: the detector's ENV started 0.34 us late at tt
+- What: first extraction of nunok_detector: ENV reached its rest 0.34 us later than on the schematic.
+- Cause: BG (the start-up comparator's node, charged by 25 nA) had 13 fF of wiring: a trunk, tracks
+  beside H and ENB, and 4 um stubs; its coupling to H is multiplied by the BG-H inverter's gain.
+- Fix: the small devices in short rows level with the band tops, XMNB at the band's start, BG on
+  free tracks with one local Metal3 riser: 6 fF, 0.24 us late (ENV within 0.3 mV of rest at 5 us at
+  every corner, signoff/nunok_detector.toml's bench).
+
+## Layout: TopMetal1 spacing between the detector's two large MIM caps
+- What: DRC found TopMetal1 spacing errors between XCTUNE and XCTOP.
+- Cause: the kit's cap_cmim puts its TopMetal1 plate 0.16-0.48 um inside the MIM depending on size,
+  not a fixed 0.32 um, and TopMetal1 needs 1.64 um spacing.
+- Fix: the script measures each variant's inset; the two VSSA bottom plates are joined.
