@@ -1,43 +1,118 @@
-Cases from the second review of the plan
-========================================
+Design review table
+===================
 
-The second review read the plan and the specification and simulated nothing. Each case below is
-one that held for the plan, in the project's own words, with what was done about it. The test
-named beside each is a row of the project's own configuration (``signoff/nunok.toml``) or a
-listed pending item.
+One table for both reviews of the plan: the design review (findings R1 to R11, one round held on
+the first plan before any circuit, by reading; its text is in the project's shared design review)
+and the second review (cases 1 to 3, also by reading, after the first circuits). Each row gives
+the failing case, its severity (high: a binding row of the specification fails; medium: a row of
+the project's own or a budget of the plan fails; low: cost or margin), the fix or the reason for
+none, the row or run that covers it, and its status in the run named under the table.
 
-1. All-ones addresses at the hot corners
-----------------------------------------
-With an address of many 1s the threshold THR climbs towards two thirds of the mark's step, so at
-the detector's weakest corner the mark's margin above THR + V_fix + offset + hysteresis shrinks.
-The plan left this to the missed-wakes row, which runs the model at the typical corner only. The
-project's row ``wake_all_ones_m30dbm`` runs a frame of address 0xFF (node strapped to 0xFF) at
--30 dBm at every corner on transistors.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 30 16 20
 
-It held, by another road than the review's sum: at tt, with the plan's threshold learned once from
-the first pair of marks, the 0xFF frame raised no WAKE. The overdrive stayed positive (SIG - THR
-at least +7 mV inside every mark), but as THR climbed, CMP's 1-marks shrank from 1545 ns to
-1180 ns, below the threshold learned from the first pair. Fixed in the logic: every later pair of
-a mark and a shorter one teaches the threshold again (case ``all_ones_drift`` in
-``tests/cases/logic_cases.sv``, with the widths of that run). With that, the row is met at tt,
-ss_hot and ff_hot on the schematic, and missed at ss_cold, where the own address 0xA5 misses too
-(the detector's headroom; listed in ``signoff/pending``).
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - The threshold's resistor loaded ENV: the step fell to 20-60 mV at -30 dBm.
+     - high
+     - R_f (rhigh, 5 MOhm) carries no DC; V_fix moved to R_s on SIG. R_f is about 5x ENV's source
+       resistance (near 1 MOhm), not the 10x the fix asks: the detector's current would have to
+       double.
+     - frame (env_step_mv) at every corner; detector block bench loaded by the threshold and
+       preamp
+     - @R1@
+   * - R2
+     - SETTLE erased V_fix: an edge on CMP after SETTLE falls on a die with offset.
+     - high
+     - V_fix = I_s R_s on SIG, which SETTLE never touches; SETTLE 40 cycles.
+     - row quiet_edges (quiet, 40 samples, every corner)
+     - @R2@
+   * - R3
+     - Strong signals stretched the marks: no WAKE at -10 dBm.
+     - high
+     - Two limiter shunts (not kept), then an ENV clamp into the replica's VREF diode
+       (doc/failures.md); the decoder learns its threshold from the data.
+     - row wake_own_m10dbm; detector block bench at -10 dBm
+     - @R3@
+   * - R4
+     - The RF pad swung past +-0.4 V at -10 dBm: the ESD diodes conduct.
+     - medium
+     - Antiparallel NMOS limiter at RFIN; it does not hold 0.4 V at ss_cold and tt (its onset is
+       a threshold voltage). A limiter biased by a replica of its threshold is not built.
+     - rows rfin_max_m10dbm, rfin_min_m10dbm
+     - @R4@
+   * - R5
+     - Detuning understated: the step at ss_hot, +10 % C, one L.
+     - high
+     - One L (175.2 nH) centred on tt's input C; loaded Q about 7.
+     - row wake_own_m30dbm at every corner
+     - @R5@
+   * - R6
+     - Diode loads gave the preamp no gain.
+     - high
+     - Each load a 1/8 diode beside a matched sink.
+     - row offset_3sigma; preamp block bench (gain_db, also the row of signoff/nunok_preamp.toml
+       on the drawn cell)
+     - @R6@
+   * - R7
+     - A restart after a strong signal: ENV and C_f floated high, no WAKE.
+     - high
+     - EN low clamps ENV and THR to VSSA.
+     - row restart_wake (tt); make restart-corners (every corner, recorded)
+     - @R7@
+   * - R8
+     - Power-up with EN high left the bias off or the logic random.
+     - high
+     - The bias starts from EN or a supply ramp; "EN low while the supplies come up" is a
+       datasheet rule.
+     - row bias_startup (startup, every corner)
+     - @R8@
+   * - R9
+     - Rise and fall delays differed: 1-marks near the 7/8-cycle boundary.
+     - medium
+     - The decoder learns its threshold from a 1-mark and a shorter mark and then follows its
+       decisions, so a common distortion cancels.
+     - frame prints mark1_ns, mark2_ns; logic cases
+     - @R9@
+   * - R10
+     - CI took 20-60 minutes.
+     - low
+     - Maximum step only while the carrier is on, frame statistics on the model, faults on short
+       rows, each bench's runtime in the README.
+     - the CI log's total time and CPU sum
+     - @R10@
+   * - R11
+     - V_fix below the offset it must cover at 0 C and -3 sigma.
+     - medium
+     - V_fix = I_s R_s, PTAT, rhigh against rhigh.
+     - threshold block bench (vfix_mv); row quiet_edges
+     - @R11@
+   * - Case 1
+     - All-ones address at the hot corners: THR climbs toward two thirds of the step and the
+       1-marks shrink.
+     - high
+     - Logic: the threshold follows the decisions (latest 0 and 1), not only the preamble's pairs.
+     - row wake_all_ones_m30dbm (every corner); logic cases all_ones_drift,
+       all_ones_drift_ss_hot
+     - @C1@
+   * - Case 2
+     - Learning the bit threshold from two equal marks (another node's frame ending in 11).
+     - high
+     - Only a mark followed by one at least three cycles shorter teaches the threshold.
+     - logic cases back_to_back, back_to_back_other (row logic_cases)
+     - @C2@
+   * - Case 3
+     - Start-up edges on the test pad while V_fix builds.
+     - medium
+     - CMPO = CMP and TEST and not SETTLE, through gates. The tester's routine (count CMPO edges
+       from EN's rise) belongs to the model's bench, not built yet.
+     - logic case cmpo_gated; rows tester_quiet_edges (pending)
+     - @C3@
 
-2. Learning the bit threshold from two equal marks
---------------------------------------------------
-The plan's decoder took the midpoint of the first two marks after SETTLE falls. When another
-node's frame ending in 11 runs straight into ours, those two marks are both 1s, and the learned
-midpoint then splits our 1s by clock phase and noise. Found by reading; the plan's rule was not
-simulated. Fixed in ``rtl/nunok_logic.sv``: only a mark followed by one at least three cycles
-shorter teaches the threshold; otherwise the older mark is dropped and the next pair is tried.
-Test: ``tests/cases/logic_cases.sv`` (row ``logic_cases``), cases ``back_to_back`` and
-``back_to_back_other``.
-
-3. Start-up edges on the test pad
----------------------------------
-While the bias comes up, V_fix = I_s R_s is small, so a part whose offset favours CMP high can
-show an edge on CMPO before SETTLE falls; the tester, which has no SETTLE pin, would reject a good
-part. Fixed in the logic: CMPO = CMP and TEST and not SETTLE, through gates. Test:
-``tests/cases/logic_cases.sv`` case ``cmpo_gated``. The tester's routine, which is to count CMPO
-edges from EN's rise, belongs to the behavioural model's bench and is not built yet (listed in
-``signoff/pending``).
+@RUN@

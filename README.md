@@ -42,11 +42,12 @@ built yet (model, logic bench and flow, layout, planted faults, datasheet) are o
 | Block | File | Does |
 |---|---|---|
 | nunok_bias | `cells/nunok_bias.spice` | beta multiplier I = n Vt ln 8 / R_b (rhigh), cascoded 25 nA sinks, start-up from EN or a supply ramp |
-| nunok_detector | `cells/nunok_detector.spice` | two stacked Dickson doublers of diode-connected NMOS on MIM caps; a replica chain sets ENV's rest; tuning cap and limiter at RFIN |
-| nunok_threshold | `cells/nunok_threshold.spice` | V_fix = I_s R_s on the SIG path; THR = ENV through R_f 5 MOhm and C_f; SETTLE switch; EN clamps |
-| nunok_preamp | `cells/nunok_preamp.spice` | PMOS pair, each load a small NMOS diode beside a matched sink (gain ~7) |
+| nunok_detector | `cells/nunok_detector.spice` | two stacked Dickson doublers of diode-connected NMOS on MIM caps; a replica chain sets ENV's rest; a start-up booster run by the replica's current; an ENV clamp into the replica for strong signals; tuning cap and limiter at RFIN (drawn) |
+| nunok_threshold | `cells/nunok_threshold.spice` | V_fix = I_s R_s on the SIG path; THR = ENV through R_f 5 MOhm and C_f; SETTLE switch; EN clamps (drawn) |
+| nunok_preamp | `cells/nunok_preamp.spice` | PMOS pair, each load a small NMOS diode beside a matched sink (gain ~7); pair and sinks common-centroid with dummies (drawn) |
 | nunok_comparator | `cells/nunok_comparator.spice` | PMOS pair, cross-coupled NMOS load (hysteresis), inverter output gated by EN |
-| nunok_afe | `cells/nunok_afe.spice` | joins the five, with estimated wire loads |
+| nunok_afe | `cells/nunok_afe.spice` | joins the five, with estimated loads on the wires between blocks |
+| core layout | `layout/core.py` | klayout.db script: IHP's PCells placed one at a time, wires drawn, into `build/gds/` (`make layout`); pictures in `doc/layout_*.png` |
 | nunok_logic | `rtl/nunok_logic.sv` | reset, SETTLE, synchroniser, learned bit threshold, history rules, address match, test mode |
 
 ## Results
@@ -90,17 +91,22 @@ From `signoff run signoff/nunok.toml` on commit fdc1839, 2026-12-22 23:28 UTC. '
 
 ```
 make logic        # build the logic for ngspice's d_cosim (Icarus)
+make layout       # draw the detector, threshold and preamp into build/gds/ (KLayout)
 make              # the main job: a -30 dBm frame of the own address at tt; prints wake and the figures
 make sim BENCH=frame CORNER=ss_hot AT=pin_dbm=-10
-make test         # what CI runs: `signoff run` on each configuration in signoff/, then signoff/pending
+make test         # what CI runs: logic, layout, the scripts' tests, `signoff run` on each configuration in signoff/, then signoff/pending
+make crossings    # every block bench at ss_cold and at ff, 70 C, 1.08 V (recorded below, not in CI)
+make restart-corners  # the restart bench at every corner (recorded below, not in CI)
 ```
 
 Tools it needs, as this machine kind provides them: ngspice 45 (with XSPICE d_cosim and Icarus's
-ivlng), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, python3 with numpy, GNU make, and
+ivlng), Icarus Verilog, KLayout (with the kit's PCells), Magic and netgen (signoff's DRC, LVS and
+extraction), the IHP SG13G2 kit under `$PDK_ROOT`, python3 with numpy, GNU make, and
 **signoff**, the project's sign-off tool: it builds nothing, runs the benches at the locked
 corners and holds each figure to the specification. Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
-`.ci/run` installs what is missing, builds the logic and calls `make test`.
+`.ci/run` installs what is missing, builds the logic and the layout and calls `make test`; it
+prints its wall time and the CPU time of everything it ran.
 
 ## Benches and their runtimes
 
@@ -123,9 +129,12 @@ blocks`) are for design and are not run by CI.
 
 ## Files
 
-`cells/` SPICE blocks; `rtl/` logic; `tb/` the d_cosim wrapper; `benches/` ngspice decks
+`cells/` SPICE blocks; `layout/` the core's drawing script; `rtl/` logic; `tb/` the d_cosim wrapper; `benches/` ngspice decks
 (`benches/include/` the board, the logic's bridges, the frame's envelope and SETTLE's driver;
 `benches/blocks/` block benches); `scripts/` measurement (Python, numpy) and the CI driver;
-`tests/cases/` the project's own test inputs; `signoff/` the configuration, the locked limits
-(an exact copy, never edited) and `pending`; `doc/` the review table (`review.md`), the second
-review's cases (`design_review.rst`) and design failure notes (`failures.md`).
+`tests/cases/` the project's own test inputs, `tests/faults/` the planted faults (patches),
+`tests/test_scripts.py` the measurement scripts' tests; `signoff/` the configurations (`nunok.toml`
+for every row; `nunok_detector.toml`, `nunok_threshold.toml`, `nunok_preamp.toml` for each drawn
+cell's DRC, LVS and one row), the locked limits (an exact copy, never edited) and `pending`; `doc/`
+the review table of both reviews (`design_review.rst`), design failure notes (`failures.md`) and the
+layout pictures.
