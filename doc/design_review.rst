@@ -26,73 +26,73 @@ none, the row or run that covers it, and its status in the run named under the t
        double.
      - frame (env_step_mv) at every corner; detector block bench loaded by the threshold and
        preamp
-     - @R1@
+     - open in part: -30 dBm step 97.6-146 mV over tt, ss_hot, ff_hot (frame, extracted core); R_f about 5x, not 10x, ENV's source resistance
    * - R2
      - SETTLE erased V_fix: an edge on CMP after SETTLE falls on a die with offset.
      - high
      - V_fix = I_s R_s on SIG, which SETTLE never touches; SETTLE 40 cycles.
      - row quiet_edges (quiet, 40 samples, every corner)
-     - @R2@
+     - met at tt, ss_hot, ff_hot (0 edges in 40 samples each); missed at ss_cold (11 of 40 samples), where the detector is starved (pending)
    * - R3
      - Strong signals stretched the marks: no WAKE at -10 dBm.
      - high
      - Two limiter shunts (not kept), then an ENV clamp into the replica's VREF diode
        (doc/failures.md); the decoder learns its threshold from the data.
      - row wake_own_m10dbm; detector block bench at -10 dBm
-     - @R3@
+     - met at tt and ss_hot (WAKE at -10 dBm); missed at ff_hot on the extracted core and at ss_cold (pending; three attempts recorded)
    * - R4
      - The RF pad swung past +-0.4 V at -10 dBm: the ESD diodes conduct.
      - medium
      - Antiparallel NMOS limiter at RFIN; it does not hold 0.4 V at ss_cold and tt (its onset is
        a threshold voltage). A limiter biased by a replica of its threshold is not built.
      - rows rfin_max_m10dbm, rfin_min_m10dbm
-     - @R4@
+     - open: RFIN +0.536/-0.510 V at ss_cold, +0.477/-0.450 V at tt (pending)
    * - R5
      - Detuning understated: the step at ss_hot, +10 % C, one L.
      - high
      - One L (175.2 nH) centred on tt's input C; loaded Q about 7.
      - row wake_own_m30dbm at every corner
-     - @R5@
+     - met at tt, ss_hot, ff_hot; missed at ss_cold for the detector's headroom, not the detuning (pending)
    * - R6
      - Diode loads gave the preamp no gain.
      - high
      - Each load a 1/8 diode beside a matched sink.
      - row offset_3sigma; preamp block bench (gain_db, also the row of signoff/nunok_preamp.toml
        on the drawn cell)
-     - @R6@
+     - met: offset 4.9 mV at 3 sigma (every corner, 40 samples); drawn preamp's gain 14.4-17.9 dB extracted (its -3 dB 1.90 MHz at tt, under the plan's 2 MHz)
    * - R7
      - A restart after a strong signal: ENV and C_f floated high, no WAKE.
      - high
      - EN low clamps ENV and THR to VSSA.
      - row restart_wake (tt); make restart-corners (every corner, recorded)
-     - @R7@
+     - met at tt (restart_wake); the other corners not recorded yet (pending restart-corners)
    * - R8
      - Power-up with EN high left the bias off or the logic random.
      - high
      - The bias starts from EN or a supply ramp; "EN low while the supplies come up" is a
        datasheet rule.
      - row bias_startup (startup, every corner)
-     - @R8@
+     - met: bias_startup 4.6 us worst (ss_cold), limit 5
    * - R9
      - Rise and fall delays differed: 1-marks near the 7/8-cycle boundary.
      - medium
      - The decoder learns its threshold from a 1-mark and a shorter mark and then follows its
        decisions, so a common distortion cancels.
      - frame prints mark1_ns, mark2_ns; logic cases
-     - @R9@
+     - met where the frames decode: first marks 1563/776 ns at tt for 1333/667 ns sent
    * - R10
      - CI took 20-60 minutes.
      - low
      - Maximum step only while the carrier is on, frame statistics on the model, faults on short
        rows, each bench's runtime in the README.
      - the CI log's total time and CPU sum
-     - @R10@
+     - open: 5015 s wall, 401 CPU-minutes on a shared machine, the extracted core doubling each frame run
    * - R11
      - V_fix below the offset it must cover at 0 C and -3 sigma.
      - medium
      - V_fix = I_s R_s, PTAT, rhigh against rhigh.
      - threshold block bench (vfix_mv); row quiet_edges
-     - @R11@
+     - met on the threshold's block bench: vfix_mv 9.6-10.2 mV extracted over tt, ss_cold, ff_hot (no mismatch samples in that run)
    * - Case 1
      - All-ones address at the hot corners: THR climbs toward two thirds of the step and the
        1-marks shrink.
@@ -100,19 +100,22 @@ none, the row or run that covers it, and its status in the run named under the t
      - Logic: the threshold follows the decisions (latest 0 and 1), not only the preamble's pairs.
      - row wake_all_ones_m30dbm (every corner); logic cases all_ones_drift,
        all_ones_drift_ss_hot
-     - @C1@
+     - met at tt, ss_hot, ff_hot (frame, 0xFF); missed at ss_cold, as the own address (pending)
    * - Case 2
      - Learning the bit threshold from two equal marks (another node's frame ending in 11).
      - high
      - Only a mark followed by one at least three cycles shorter teaches the threshold.
      - logic cases back_to_back, back_to_back_other (row logic_cases)
-     - @C2@
+     - met (logic cases)
    * - Case 3
      - Start-up edges on the test pad while V_fix builds.
      - medium
      - CMPO = CMP and TEST and not SETTLE, through gates. The tester's routine (count CMPO edges
        from EN's rise) belongs to the model's bench, not built yet.
      - logic case cmpo_gated; rows tester_quiet_edges (pending)
-     - @C3@
+     - logic case met; the tester's rows are pending (model not built)
 
-@RUN@
+Statuses are from the CI run of 5d436b4 (`.ci/run` on a clean clone): the frame, quiet, offset,
+startup and restart rows with the detector, threshold and preamp extracted and the bias and
+comparator as schematics, and the drawn cells' own configurations, except where a status names
+another bench.

@@ -26,8 +26,9 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=run, capture_output=True, text=True).stdout.strip()
     head = (f"From `signoff run signoff/nunok.toml` on commit {commit}{' with uncommitted changes' if dirty else ''}, "
             f"{stamp:%Y-%m-%d %H:%M} UTC. 'Worst' is the figure nearest its limit over the corners and samples "
-            f"named in 'Where'; 'on the schematic' means the cells' schematics were simulated (nothing is drawn yet), "
-            f"and rows of the model are 'not measured' until the model exists.")
+            f"named in 'Where'. 'On the schematic' is signoff's word for these runs: in them the detector, threshold "
+            f"and preamp are simulated as extracted from their layouts (Magic, capacitance only) and the bias and "
+            f"comparator as schematics. Rows of the model are 'not measured' until the model exists.")
     readme = pathlib.Path("README.md")
     text = readme.read_text()
     if BEGIN not in text or END not in text:
