@@ -1,5 +1,5 @@
 # NUNOK: one verb a job. Benches run through the project's sign-off tool (signoff), which puts
-# the corner's models and the cells' schematics around each deck.
+# the corner's models and the cells (the drawn ones as extracted from build/gds/) around each deck.
 #
 #   make                      the main job: the frame bench at tt, -30 dBm, own address; prints WAKE
 #   make logic                build the logic for ngspice's d_cosim (Icarus)
@@ -42,7 +42,7 @@ layout:
 layout-png:
 	$(KLAYOUT_RUN) -r layout/core.py
 
-run: $(VVP)
+run: $(VVP) layout
 	signoff sim $(CONFIG) frame_main --corner tt
 
 check-names:
@@ -51,21 +51,21 @@ check-names:
 	@if ! grep -qw -- "$(CORNER)" <<< "$(CORNERS)"; then \
 	  echo "make: unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2; fi
 
-sim: check-names $(VVP)
+sim: check-names $(VVP) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
-blocks: $(VVP)
+blocks: $(VVP) layout
 	@if ! grep -qw -- "$(CORNER)" <<< "$(CORNERS)"; then \
 	  echo "make: unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2; fi
 	set -e; for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER); done
 
-restart-corners: $(VVP)
+restart-corners: $(VVP) layout
 	set -e; for c in $(CORNERS); do signoff sim $(CONFIG) restart --corner $$c; done
 
 # Crossings of the corners: fast transistors hot at the low supply (the ff_hot corner at 1.08 V),
 # and slow and cold (the ss_cold corner). signoff's --at sets vdd, temp or a parameter, not the
 # passives' corner apart from the transistors', so that crossing is not run here.
-crossings: $(VVP)
+crossings: $(VVP) layout
 	set -e; for b in $(BLOCKS); do \
 	  signoff sim $(CONFIG) $$b --corner ss_cold --out build/crossings/$$b-ss_cold; \
 	  signoff sim $(CONFIG) $$b --corner ff_hot --at vdd=1.08 --out build/crossings/$$b-ff_1v08; \
