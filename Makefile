@@ -7,8 +7,8 @@
 #   make layout-png           the same, and the cells' pictures in doc/
 #   make sim BENCH=frame CORNER=ss_cold [AT=pin_dbm=-10]   one bench at one corner
 #   make blocks CORNER=tt     every block bench at one corner
-#   make restart-corners      the restart bench at every corner (recorded, not in CI)
-#   make crossings            every block bench at ss_cold and at ff, 70 C, 1.08 V (recorded, not in CI)
+#   make -k -j4 restart-corners the restart bench at every corner (recorded, not in CI)
+#   make -k -j8 crossings     every block bench at ss_cold and at ff, 70 C, 1.08 V (recorded, not in CI)
 #   make test-scripts         tests of the measurement scripts (tests/test_scripts.py)
 #   make test                 what CI runs: logic and layout, the scripts' tests, then `signoff run` on each configuration
 #   make clean
@@ -59,17 +59,31 @@ blocks: $(VVP) layout
 	  echo "make: unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2; fi
 	set -e; for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER); done
 
-restart-corners: $(VVP) layout
-	set -e; for c in $(CORNERS); do signoff sim $(CONFIG) restart --corner $$c; done
+# One target a corner, so `make -j4 restart-corners` runs the four at once (one core each).
+restart-corners: $(addprefix restart-,$(CORNERS))
 
-# Crossings of the corners: fast transistors hot at the low supply (the ff_hot corner at 1.08 V),
-# and slow and cold (the ss_cold corner). signoff's --at sets vdd, temp or a parameter, not the
-# passives' corner apart from the transistors', so that crossing is not run here.
-crossings: $(VVP) layout
-	set -e; for b in $(BLOCKS); do \
-	  signoff sim $(CONFIG) $$b --corner ss_cold --out build/crossings/$$b-ss_cold; \
-	  signoff sim $(CONFIG) $$b --corner ff_hot --at vdd=1.08 --out build/crossings/$$b-ff_1v08; \
-	done
+restart-%: $(VVP) layout
+	mkdir -p build/restart
+	signoff sim $(CONFIG) restart --corner $* -j 1 --out build/restart/$* > build/restart/$*.txt 2>&1; \
+	  rc=$$?; tail -n 20 build/restart/$*.txt; exit $$rc
+
+# Crossings of the corners: each block bench slow and cold (the ss_cold corner), and fast and hot at
+# the low supply (the ff_hot corner, 70 C, at 1.08 V). signoff's --at sets vdd, temp or a
+# parameter, not the passives' corner apart from the transistors', so that crossing is not run here.
+# One target a run, so `make -j8 crossings` runs them at once (one core each).
+CROSSINGS := $(foreach b,$(BLOCKS),crossing-$(b)-ss_cold crossing-$(b)-ff_1v08)
+
+crossings: $(CROSSINGS)
+
+crossing-%-ss_cold: $(VVP) layout
+	mkdir -p build/crossings
+	signoff sim $(CONFIG) $* --corner ss_cold -j 1 --out build/crossings/$*-ss_cold \
+	  > build/crossings/$*-ss_cold.txt 2>&1; rc=$$?; tail -n 30 build/crossings/$*-ss_cold.txt; exit $$rc
+
+crossing-%-ff_1v08: $(VVP) layout
+	mkdir -p build/crossings
+	signoff sim $(CONFIG) $* --corner ff_hot --at vdd=1.08 -j 1 --out build/crossings/$*-ff_1v08 \
+	  > build/crossings/$*-ff_1v08.txt 2>&1; rc=$$?; tail -n 30 build/crossings/$*-ff_1v08.txt; exit $$rc
 
 test-scripts:
 	python3 tests/test_scripts.py

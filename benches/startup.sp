@@ -11,6 +11,11 @@
 * block's final current in nA, and the start-up current of B once settled.
 .include ../cells/nunok_afe.spice
 .include include/board.spice
+* Gear integration for this bench: it reads branch currents point by point, and under the
+* trapezoidal rule of [spice] a capacitor's current can ring from step to step while its voltage
+* stays put (a bias line at ff_hot, 1.08 V read 28-40 nA about its true 34 nA with every node at
+* its operating point, and the 5 % settling read 9 us). No carrier runs here for gear to damp.
+.option method=gear
 
 .subckt nunok_afe_probed RFIN CMP EN SETTLE VDDA VSSA
 Vbias  VDDA vd_bias 0

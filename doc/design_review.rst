@@ -65,7 +65,7 @@ none, the row or run that covers it, and its status in the run named under the t
      - high
      - EN low clamps ENV and THR to VSSA.
      - row restart_wake (tt); make restart-corners (every corner, recorded)
-     - met at tt (restart_wake); the other corners not recorded yet (pending restart-corners)
+     - met at tt (restart_wake); `make restart-corners` (README): wakes at ss_hot and ff_hot, misses at ss_cold, where every wake row misses for the detector's headroom (pending)
    * - R8
      - Power-up with EN high left the bias off or the logic random.
      - high

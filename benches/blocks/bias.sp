@@ -1,5 +1,10 @@
 * nunok_bias block bench: IB_* loaded by diode PMOS (as the blocks mirror them), EN rising, supply ramps
 .include ../../cells/nunok_bias.spice
+* Gear integration for this bench: it reads branch currents point by point, and under the
+* trapezoidal rule of [spice] a capacitor's current can ring from step to step while its voltage
+* stays put (a bias line at ff_hot, 1.08 V read 28-40 nA about its true 34 nA with every node at
+* its operating point, and the 5 % settling read 9 us). No carrier runs here for gear to damp.
+.option method=gear
 
 .param tr=5n
 

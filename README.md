@@ -54,7 +54,7 @@ frame run (see the runtimes below).
 | nunok_detector | `cells/nunok_detector.spice` | two stacked Dickson doublers of diode-connected NMOS on MIM caps; a replica chain sets ENV's rest; a start-up booster run by the replica's current; an ENV clamp into the replica for strong signals; tuning cap and limiter at RFIN (drawn) |
 | nunok_threshold | `cells/nunok_threshold.spice` | V_fix = I_s R_s on the SIG path; THR = ENV through R_f 5 MOhm and C_f; SETTLE switch; EN clamps (drawn) |
 | nunok_preamp | `cells/nunok_preamp.spice` | PMOS pair, each load a small NMOS diode beside a matched sink (gain ~7); pair and sinks common-centroid with dummies (drawn) |
-| nunok_comparator | `cells/nunok_comparator.spice` | PMOS pair, cross-coupled NMOS load (hysteresis), inverter output gated by EN |
+| nunok_comparator | `cells/nunok_comparator.spice` | PMOS pair with split tails joined by R_D and C_D (high-pass degeneration: it leads the preamp's pole), NMOS diode loads with cross devices at 0.9x, a steered hysteresis current, a second stage to a rail-to-rail output gated by EN |
 | nunok_afe | `cells/nunok_afe.spice` | joins the five, with estimated loads on the wires between blocks |
 | core layout | `layout/core.py` | klayout.db script: IHP's PCells placed one at a time, wires drawn, into `build/gds/` (`make layout`); pictures in `doc/layout_*.png` |
 | nunok_logic | `rtl/nunok_logic.sv` | reset, SETTLE, synchroniser, learned bit threshold, history rules, address match, test mode |
@@ -104,8 +104,8 @@ make layout       # draw the detector, threshold and preamp into build/gds/ (KLa
 make              # the main job: a -30 dBm frame of the own address at tt; prints wake and the figures
 make sim BENCH=frame CORNER=ss_hot AT=pin_dbm=-10
 make test         # what CI runs: logic, layout, the scripts' tests, `signoff run` on each configuration in signoff/, then signoff/pending
-make crossings    # every block bench at ss_cold and at ff, 70 C, 1.08 V (recorded below, not in CI)
-make restart-corners  # the restart bench at every corner (recorded below, not in CI)
+make -k -j8 crossings        # every block bench at ss_cold and at ff, 70 C, 1.08 V (recorded below, not in CI)
+make -k -j4 restart-corners  # the restart bench at every corner (recorded below, not in CI)
 ```
 
 Tools it needs, as this machine kind provides them: ngspice 45 (with XSPICE d_cosim and Icarus's
@@ -149,10 +149,49 @@ nunok_threshold 5007 um2, 259 fF (213 fF of it on the resistors' body nodes); nu
 tt (2.9-5.5 over its corners); extracted detector -30 dBm step 125, 114 and 66 mV at tt, ss_cold,
 ff_hot (block bench).
 
-`make restart-corners` and `make crossings` were not run in this issue's time: their results are not
-recorded yet (`signoff/pending` lists restart-corners). `make crossings` runs each block bench at
-ss_cold and at ff, 70 C, 1.08 V; signoff's `--at` cannot set the passives' corner apart from the
-transistors', so that crossing is not run.
+## Recorded runs (make targets outside CI)
+
+These were run once on the work tree that became the commit after 51f88fa (new comparator, gear in
+the bias and startup benches), with the detector, threshold and preamp extracted from their
+layouts and the bias and comparator as schematics. Failures are listed, not dropped.
+
+`make -k -j4 restart-corners`: the restart bench (design review R7) at every corner.
+
+| Corner | WAKE after EN's second rise | WAKE at | ENV at EN's rise | THR at EN's rise |
+|---|---|---|---|---|
+| tt | 1 | 50.14 us | 3.6 mV | 2.3 mV |
+| ss_cold | 0 (missed) | - | 7.7 mV | 1.9 mV |
+| ss_hot | 1 | 50.14 us | 9.1 mV | 2.3 mV |
+| ff_hot | 1 | 50.01 us | 1.0 mV | 1.7 mV |
+
+At ss_cold the restart comes from below as designed (ENV and THR clamped low), but the -30 dBm
+frame then misses for the reason every wake row misses there: the detector's four stacked
+junctions do not fit in 1.08 V at 0 C (`signoff/pending`, wake_own_m30dbm).
+
+`make -k -j8 crossings`: each block bench at ss_cold and at the ff_hot corner (70 C) at 1.08 V.
+signoff's `--at` sets vdd, temp or a parameter, not the passives' corner apart from the
+transistors', so that crossing is not run. The detector, preamp and comparator benches feed their IB
+pins from 25 nA sinks (the plan's interface value, not the bias's figure at the corner); the
+threshold bench feeds it from nunok_bias, and the bias bench loads it as the blocks do.
+
+| Block | Figure | ss_cold (1.08 V, 0 C) | ff, 70 C, 1.08 V | Plan's budget |
+|---|---|---|---|---|
+| detector (extracted) | -30 dBm step | 114 mV | 66.1 mV | - |
+| detector (extracted) | top source's Vds at rest | 0.6 mV (missed) | 638 mV | at least 100 mV |
+| detector (extracted) | ENV's error 5 us after EN | 0.10 mV | 0.07 mV | within 5 mV |
+| threshold (extracted) | V_fix, tau | 9.64 mV, 5.52 us | 9.77 mV, 2.87 us | - |
+| preamp (extracted) | gain, -3 dB | 17.9 dB, 1.97 MHz | 14.4 dB, 2.31 MHz | -3 dB at least 2 MHz (missed at ss_cold) |
+| comparator (preamp extracted) | delay at 3 mV, at 30 mV | 109 ns, 57.9 ns | 103 ns, 47.7 ns | 100 ns (missed) |
+| comparator | hysteresis (ramp), current | 0.17 mV, 177 nA | 0.41 mV, 201 nA | - |
+| bias | IB_* | 17.9-18.7 nA (missed) | 34.0-35.5 nA (missed) | 25 nA +-10 % |
+| bias | settling after EN, after a supply ramp | 3.02 us, 2.29 us | 1.37 us, 0.43 us | 2 us (missed at ss_cold; the row's 5 us is met) |
+
+No block stops working at these crossings; the misses are the plan's budgets above and the
+detector's headroom at ss_cold, which `signoff/pending` lists. The bias's spread is its design:
+I = n Vt ln K / R_b is PTAT and follows rhigh's process spread, so the sinks track temperature
+(the threshold's V_fix = I_s R_s stays within 9.6-10.2 mV because R_s is rhigh too). At ff, 70 C,
+1.08 V the first bias run read 9 us to settle: a ringing of the trapezoidal rule in the bench's
+ammeters, not the circuit (`doc/failures.md`); the figure above is from the bench run with gear.
 
 ## Files
 

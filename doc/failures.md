@@ -64,12 +64,60 @@ Each entry: what failed, the cause, the fix. Newest last.
 - Fix: a 1/8 diode share with long, narrow diodes (0.5u/4u) lifting the common mode: 17.6 dB at
   tt, 14.35 dB at ff_hot (13.99 dB at 0 V input, still marginal).
 
-## Comparator: 193 ns at 3 mV overdrive (budget 100 ns), open
-- What: the delay budget is missed at every corner (165-218 ns).
+## Comparator: 193 ns at 3 mV overdrive (budget 100 ns)
+- What: the delay budget was missed at every corner (165-218 ns on the preamp's schematic,
+  200-288 ns with the drawn preamp), and the marks' CMP widths shrank as SIG - THR fell.
 - Cause: the preamp's ~3 MHz output pole, a weakly regenerating latch (cross/diode 1.15), and a
   preamp that starts saturated from -10 mV.
-- Fix so far: smaller latch devices and a 150 nA tail (328 -> 193 ns). Open; the decoder's learned
-  threshold absorbs the common delay, so the frame rows at tt are met.
+- Fix: smaller latch devices and a 150 nA tail first (328 -> 193 ns); then a new first stage:
+  split tails joined by R_D (rhigh, 1.8 MOhm) and C_D (216 fF), a high-pass degeneration that
+  gives ~3x more gain above ~0.4 MHz than at DC and so leads the preamp's pole. With the drawn
+  preamp: 100-115 ns at 3 mV over the corners (75-87 ns on its schematic), 40-52 ns at 30 mV.
+  Still ~10 % over the budget on the drawn preamp, whose outputs carry ~10 fF more than its
+  schematic's; the decoder's learned threshold absorbs the common part of the delay.
+
+## Comparator: a latch with a cross ratio above 1 did not hold its hysteresis
+- What: with cross-coupled loads at 1.1-1.15x the diodes, the hysteresis varied from 0 to 1.6 mV
+  over the corners and up to 7 mV over mismatch samples, and at ff_hot the old latch did not latch.
+- Cause: near a ratio of 1 the latch's trip depends on the small difference of two mismatched
+  currents, which changes sign with the samples.
+- Fix: cross devices at 0.9x (gain ~10 without latching) and the hysteresis set by a separate
+  ~1.7 nA current steered into the winning side's load: +-0.25 mV at tt, +-0.4 mV at ff_hot,
+  within +-0.5 mV over 40 samples.
+
+## Comparator: more degeneration raised the offset
+- What: R_D of 900-1200 um of rhigh was faster but the offset sigma rose to 2.9 mV.
+- Cause: the DC degeneration divides the pair's gain, so the loads' mismatch is referred to the
+  input ~3x larger.
+- Fix: R_D 600 um (gm R_D / 2 ~ 2); the comparator adds ~2 mV sigma at the preamp input, and
+  offset_3sigma is still met.
+
+## Comparator: OUT high for up to 4 us after EN rose at ss_cold
+- What: in the start-up benches OUT rose after EN while the bias was still starting.
+- Cause: X, the second stage's node, floated to ~0.8 V in power-down and the output gate read it
+  as high until the first stage ran.
+- Fix: MNX pulls X low while EN is low.
+
+## Comparator: power-down leakage of the second stage
+- What: the block drew ~10 nA at ff_hot with EN low.
+- Cause: the current copies MN5/MN6 leaked ~4 nA each with Vgs near 0, and the output PMOS at
+  L = 0.13 um leaked 2.5 nA.
+- Fix: MN7/MN8 cut the copies from VSSA with EN low, MPY holds Y high, and the output PMOS has
+  L = 0.5 um: 2.9 nA at ff_hot.
+
+## Comparator: runs stopped with 'timestep too small'
+- What: about 1 ff_hot transient in 60 stopped on the hysteresis node H, and about 1 offset run in
+  120 on EN.
+- Cause: H is a nA-fed node left floating for a moment while both steering switches change over;
+  a cap_cmim on it adds the kit's 55 mOhm series resistor, a femtosecond node; EN through 1 kOhm
+  into 20 fF rang under trapezoidal integration.
+- Fix: a 9 um2 NMOS gate as H's hold capacitor (no cap_cmim); the offset bench drives EN from a
+  source with a 5 ns edge.
+
+## Comparator bench: the delay read up to 10 ns off
+- What: delays at 3 mV moved by up to 10 ns between runs of the same cell.
+- Cause: a 20 ns maximum step let the solver step over OUT's edge.
+- Fix: 5 ns maximum step (checked against 0.5 ns: within 0.4 ns).
 
 ## Whole circuit: 98 nA in power-down at ff_hot (limit 50)
 - What: `supply` at ff_hot read off_na = 97.8.
@@ -196,3 +244,15 @@ Each entry: what failed, the cause, the fix. Newest last.
 - Cause: the kit's cap_cmim puts its TopMetal1 plate 0.16-0.48 um inside the MIM depending on size,
   not a fixed 0.32 um, and TopMetal1 needs 1.64 um spacing.
 - Fix: the script measures each variant's inset; the two VSSA bottom plates are joined.
+
+## Bias bench: a bias line read 9 us to settle at ff, 70 C, 1.08 V
+- What: in `make crossings`, the bias block bench at the ff_hot corner at 1.08 V printed
+  settle_en_us = 9 (the plan's budget is 2 us); the startup bench showed a smaller step of the
+  same kind at ff_hot.
+- Cause: not the circuit. Under the trapezoidal rule a capacitor's current can ring from one step
+  to the next while its voltage stays put: with every node of the block at its operating point
+  (checked against `.op` at 10 us, within 1 mV), the ammeter's current alternated between 28 and
+  40 nA about its true 34 nA, and the benches read the currents point by point.
+- Fix: the bias block bench and the startup bench run with gear (`.option method=gear` in the
+  deck; neither carries a carrier for gear to damp). The bias at ff, 70 C, 1.08 V settles in
+  1.37 us; the startup row's figures moved by less than 0.01 us at ss_cold (4.61 us).
