@@ -32,14 +32,14 @@ none, the row or run that covers it, and its status in the run named under the t
      - high
      - V_fix = I_s R_s on SIG, which SETTLE never touches; SETTLE 40 cycles.
      - row quiet_edges (quiet, 40 samples, every corner)
-     - met at tt, ss_hot, ff_hot (0 edges in 40 samples each); missed at ss_cold (11 of 40 samples), where the detector is starved (pending)
+     - met at tt and ss_hot (0 edges in 40 samples each); missed at ss_cold (10 of 40 samples), where the detector is starved, and at ff_hot (1 of 40, since the faster comparator's larger offset; the former comparator gave 0 of 40) (pending)
    * - R3
      - Strong signals stretched the marks: no WAKE at -10 dBm.
      - high
      - Two limiter shunts (not kept), then an ENV clamp into the replica's VREF diode
        (doc/failures.md); the decoder learns its threshold from the data.
      - row wake_own_m10dbm; detector block bench at -10 dBm
-     - met at tt and ss_hot (WAKE at -10 dBm); missed at ff_hot on the extracted core and at ss_cold (pending; three attempts recorded)
+     - met at tt, ss_hot and ss_cold (WAKE at -10 dBm); missed at ff_hot on the extracted core, first marks 1362/974 ns for 1333/667 ns (pending; three attempts recorded)
    * - R4
      - The RF pad swung past +-0.4 V at -10 dBm: the ESD diodes conduct.
      - medium
@@ -59,7 +59,7 @@ none, the row or run that covers it, and its status in the run named under the t
      - Each load a 1/8 diode beside a matched sink.
      - row offset_3sigma; preamp block bench (gain_db, also the row of signoff/nunok_preamp.toml
        on the drawn cell)
-     - met: offset 4.9 mV at 3 sigma (every corner, 40 samples); drawn preamp's gain 14.4-17.9 dB extracted (its -3 dB 1.90 MHz at tt, under the plan's 2 MHz)
+     - met: offset 8.3 mV at 3 sigma (ff_hot; every corner, 40 samples); drawn preamp's gain 14.4-17.9 dB extracted (its -3 dB 1.90 MHz at tt, under the plan's 2 MHz)
    * - R7
      - A restart after a strong signal: ENV and C_f floated high, no WAKE.
      - high
@@ -79,14 +79,14 @@ none, the row or run that covers it, and its status in the run named under the t
      - The decoder learns its threshold from a 1-mark and a shorter mark and then follows its
        decisions, so a common distortion cancels.
      - frame prints mark1_ns, mark2_ns; logic cases
-     - met where the frames decode: first marks 1563/776 ns at tt for 1333/667 ns sent
+     - met where the frames decode: first marks 1517/754 ns at tt for 1333/667 ns sent
    * - R10
      - CI took 20-60 minutes.
      - low
      - Maximum step only while the carrier is on, frame statistics on the model, faults on short
        rows, each bench's runtime in the README.
      - the CI log's total time and CPU sum
-     - open: 5015 s wall, 401 CPU-minutes on a shared machine, the extracted core doubling each frame run
+     - open: 2906 s wall, 266 CPU-minutes (frame runs 206), the extracted core costing 2.2x a time point
    * - R11
      - V_fix below the offset it must cover at 0 C and -3 sigma.
      - medium
@@ -115,7 +115,7 @@ none, the row or run that covers it, and its status in the run named under the t
      - logic case cmpo_gated; rows tester_quiet_edges (pending)
      - logic case met; the tester's rows are pending (model not built)
 
-Statuses are from the CI run of 5d436b4 (`.ci/run` on a clean clone): the frame, quiet, offset,
+Statuses are from the CI run of 0f77623 (`.ci/run` on a clean clone): the frame, quiet, offset,
 startup and restart rows with the detector, threshold and preamp extracted and the bias and
 comparator as schematics, and the drawn cells' own configurations, except where a status names
 another bench.

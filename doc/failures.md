@@ -256,3 +256,35 @@ Each entry: what failed, the cause, the fix. Newest last.
 - Fix: the bias block bench and the startup bench run with gear (`.option method=gear` in the
   deck; neither carries a carrier for gear to damp). The bias at ff, 70 C, 1.08 V settles in
   1.37 us; the startup row's figures moved by less than 0.01 us at ss_cold (4.61 us).
+
+## CI: the runs' CPU sum above the 150 CPU-minutes asked of it, open
+- What: with the core drawn and extracted, CI's runs take several times the specification's
+  30-minute aim (figures in the README, from the last CI run).
+- Cause: the frame runs. A 40 us frame spends about 95 % of its time points while the carrier
+  is on (about 47 points a carrier cycle, a quarter of them rejected), so its cost follows the
+  frame's ~12 us of marks, which the rows fix. Each time point costs 2.2x on the extracted core:
+  Magic's netlist has one PSP instance a finger (about 200 MOS instances in the whole circuit
+  against about 100 on the schematics, where one instance carries its fingers), measured on the
+  first 16 us of a tt frame: 144 s extracted against 65 s on the schematics, the same 47,000 time
+  points.
+- Tried: XSPICE's digital bridges lower ngspice's trtol from 7 to 1 for the whole circuit;
+  `set xtrtol=2` saves 20 % but moves ENV's -30 dBm step by -2.2 % at ss_cold and +1.2 % at ff_hot,
+  past the 1 % the issue allows, and xtrtol 3 or 7 more (-1.8 % / -6 % at tt). A clock without
+  breakpoints (a tanh of a sine in place of the pulse source) saved 4 % of the time points, not
+  kept. Ending a frame run at WAKE's rise saves only the carrier-off tail (a few %), not done.
+- Fix so far: the offset bench ramps at 1 mV/us (10x faster, trips within 0.06 mV of the slow
+  ramp's). Left: fewer, wider fingers in the drawn cells where matching allows (the preamp has 78
+  instances against 10 on its schematic), which is a layout change with its own checks.
+
+## Quiet start-up: one CMP edge at ff_hot with the faster comparator, open
+- What: in the CI run of 0f77623, quiet_edges at ff_hot read one edge in 40 samples (sample 13:
+  CMP rose 1.14 us after SETTLE fell and stayed high). The same bench with the former comparator
+  (the cell of 51f88fa, otherwise the same tree) reads 0 of 40 there.
+- Cause: the margin is V_fix (10 mV) against the preamp-comparator offset and the threshold's own
+  spread. The high-pass degenerated first stage multiplies its loads' mismatch by ~3, so the
+  offset's 3 sigma at ff_hot rose from 4.9 to 8.3 mV, and the worst whole-circuit sample now
+  crosses.
+- Tried: load diodes and cross devices twice as wide (2u/1u, 1.8u/1u, the copies doubled):
+  still one edge in 40 at ff_hot (sample 36) and the delay at 3 mV rose to 128-134 ns; not kept.
+- Left: more margin at the cause, a V_fix that tracks the offset's spread or a comparator offset
+  nearer the former one at the same speed (a larger pair and loads at a higher tail current).
