@@ -136,12 +136,12 @@ run's netlist to the end of its log, eight runs at once.
 | cases | `scripts/logic_cases.sh`: the logic's Icarus cases | 1 | under 1 s | |
 | detector, threshold, preamp | `signoff/nunok_*.toml`: DRC, LVS, extraction, the block bench at tt, ss_cold, ff_hot | 3 configurations | 5-6 s DRC, 1 s LVS, 1-64 s the row | |
 
-Frame runs are the cost (206 of the 266 CPU-minutes), and the issue's bound of 150 CPU-minutes is
+Frame runs are the cost (206 of the 266 CPU-minutes), and the bound of 150 CPU-minutes set for the runs with the extracted core is
 not reached. A frame spends about 95 % of its time points while the carrier is on, about 47 a
 carrier cycle at trtol 1 (which XSPICE's digital bridges impose) and reltol 3e-4, and each point
 costs 2.2x on the extracted core, where every finger is its own PSP instance (144 s against 65 s
 for the first 16 us of a tt frame, the same 47,000 points). `set xtrtol=2` would save 20 % but
-moves ENV's step by -2.2 % at ss_cold (a study on the schematic core), past the 1 % allowed; the study is in `doc/failures.md` (CI).
+moves ENV's step by -2.2 % at ss_cold (a study on the schematic core), past the 1 % of the step that a timestep setting may move it; the study is in `doc/failures.md` (CI).
 The offset bench's faster ramp took its 160 runs from 47 minutes (the former deck, in the CI run of
 5d436b4) to 6.
 

@@ -269,7 +269,7 @@ Each entry: what failed, the cause, the fix. Newest last.
   points.
 - Tried: XSPICE's digital bridges lower ngspice's trtol from 7 to 1 for the whole circuit;
   `set xtrtol=2` saves 20 % but moves ENV's -30 dBm step by -2.2 % at ss_cold and +1.2 % at ff_hot,
-  past the 1 % the issue allows, and xtrtol 3 or 7 more (-1.8 % / -6 % at tt). A clock without
+  past the 1 % of the step that a timestep setting may move it, and xtrtol 3 or 7 more (-1.8 % / -6 % at tt). A clock without
   breakpoints (a tanh of a sine in place of the pulse source) saved 4 % of the time points, not
   kept. Ending a frame run at WAKE's rise saves only the carrier-off tail (a few %), not done.
 - Fix so far: the offset bench ramps at 1 mV/us (10x faster, trips within 0.06 mV of the slow
