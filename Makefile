@@ -59,31 +59,30 @@ blocks: $(VVP) layout
 	  echo "make: unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2; fi
 	set -e; for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER); done
 
-# One target a corner, so `make -j4 restart-corners` runs the four at once (one core each).
+# $(call logged_sim,ARGS,OUT): one `signoff sim` on one core into the folder OUT, its output kept in
+# OUT.txt and its last lines printed; the recipe fails when signoff does.
+logged_sim = mkdir -p $(dir $(2)); signoff sim $(CONFIG) $(1) -j 1 --out $(2) > $(2).txt 2>&1; \
+  rc=$$?; tail -n 30 $(2).txt; exit $$rc
+
+# One target a corner, so `make -k -j4 restart-corners` runs the four at once (one core each).
 restart-corners: $(addprefix restart-,$(CORNERS))
 
 restart-%: $(VVP) layout
-	mkdir -p build/restart
-	signoff sim $(CONFIG) restart --corner $* -j 1 --out build/restart/$* > build/restart/$*.txt 2>&1; \
-	  rc=$$?; tail -n 20 build/restart/$*.txt; exit $$rc
+	$(call logged_sim,restart --corner $*,build/restart/$*)
 
 # Crossings of the corners: each block bench slow and cold (the ss_cold corner), and fast and hot at
 # the low supply (the ff_hot corner, 70 C, at 1.08 V). signoff's --at sets vdd, temp or a
 # parameter, not the passives' corner apart from the transistors', so that crossing is not run here.
-# One target a run, so `make -j8 crossings` runs them at once (one core each).
+# One target a block and crossing (crossing-BLOCK-CASE), so `make -k -j8 crossings` runs them at once.
+CROSSING_ss_cold := --corner ss_cold
+CROSSING_ff_1v08 := --corner ff_hot --at vdd=1.08
 CROSSINGS := $(foreach b,$(BLOCKS),crossing-$(b)-ss_cold crossing-$(b)-ff_1v08)
 
 crossings: $(CROSSINGS)
 
-crossing-%-ss_cold: $(VVP) layout
-	mkdir -p build/crossings
-	signoff sim $(CONFIG) $* --corner ss_cold -j 1 --out build/crossings/$*-ss_cold \
-	  > build/crossings/$*-ss_cold.txt 2>&1; rc=$$?; tail -n 30 build/crossings/$*-ss_cold.txt; exit $$rc
-
-crossing-%-ff_1v08: $(VVP) layout
-	mkdir -p build/crossings
-	signoff sim $(CONFIG) $* --corner ff_hot --at vdd=1.08 -j 1 --out build/crossings/$*-ff_1v08 \
-	  > build/crossings/$*-ff_1v08.txt 2>&1; rc=$$?; tail -n 30 build/crossings/$*-ff_1v08.txt; exit $$rc
+crossing-%: $(VVP) layout
+	$(if $(CROSSING_$(word 2,$(subst -, ,$*))),,$(error unknown crossing '$*'; known: $(CROSSINGS)))
+	$(call logged_sim,$(word 1,$(subst -, ,$*)) $(CROSSING_$(word 2,$(subst -, ,$*))),build/crossings/$*)
 
 test-scripts:
 	python3 tests/test_scripts.py
