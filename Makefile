@@ -9,13 +9,18 @@
 #   make blocks CORNER=tt     every block bench at one corner
 #   make -k -j4 restart-corners the restart bench at every corner (recorded, not in CI)
 #   make -k -j8 crossings     every block bench at ss_cold and at ff, 70 C, 1.08 V (recorded, not in CI)
+#   make sim BENCH=model CORNER=ss_cold   the model's characterisation, fit and tester routine at one corner
+#   make sim BENCH=frames     the model's 10,000 own and 100,000 off-address frames (tt)
+#   make flow                 the logic through the stock OpenROAD flow (build/flow), slack and violations
+#   make flow-png             the same, and the routed logic's picture in doc/
+#   make datasheet            the datasheet's plots in doc/ from the last `signoff run` (build/signoff/nunok)
 #   make test-scripts         tests of the measurement scripts (tests/test_scripts.py)
 #   make test                 what CI runs: logic and layout, the scripts' tests, then `signoff run` on each configuration
 #   make clean
 
 SHELL := /bin/bash
 CONFIG := signoff/nunok.toml
-BENCHES := frame frame_main offset supply startup quiet restart detector threshold preamp comparator bias
+BENCHES := frame frame_main offset supply startup quiet restart model frames logic cases flow detector threshold preamp comparator bias
 BLOCKS := detector threshold preamp comparator bias
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCH ?= frame
@@ -24,7 +29,7 @@ AT ?=
 VVP := build/logic/nunok_cosim.vvp
 RTL := rtl/nunok_logic.sv tb/nunok_cosim.sv
 
-.PHONY: all run logic layout layout-png test-scripts sim blocks restart-corners crossings test clean check-names
+.PHONY: all run logic layout layout-png test-scripts sim blocks restart-corners crossings test clean check-names flow flow-png datasheet
 
 all: run
 
@@ -83,6 +88,23 @@ crossings: $(CROSSINGS)
 crossing-%: $(VVP) layout
 	$(if $(CROSSING_$(word 2,$(subst -, ,$*))),,$(error unknown crossing '$*'; known: $(CROSSINGS)))
 	$(call logged_sim,$(word 1,$(subst -, ,$*)) $(CROSSING_$(word 2,$(subst -, ,$*))),build/crossings/$*)
+
+flow:
+	bash flow/run.sh
+
+flow-png:
+	FLOW_PNG=doc/layout_logic.png bash flow/run.sh
+
+# The datasheet's plots and tables from the last `signoff run` (RUN), and a saved-node rerun of its tt
+# -30 dBm frame (about 15 CPU-minutes, kept in build/datasheet/frame). matplotlib is installed here.
+RUN ?= build/signoff/nunok
+
+build/datasheet/frame/frame_wave.txt:
+	bash scripts/frame_wave.sh $(RUN) build/datasheet/frame
+
+datasheet: build/datasheet/frame/frame_wave.txt
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 scripts/datasheet.py $(RUN) build/datasheet/frame/frame_wave.txt
 
 test-scripts:
 	python3 tests/test_scripts.py

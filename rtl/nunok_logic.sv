@@ -15,7 +15,7 @@
 //   arrives the older mark is dropped and the next pair is tried, so two 1s of an earlier
 //   frame never teach a wrong threshold. Once learned, the threshold follows the decisions:
 //   each decoded mark replaces the remembered width of its class (0 or 1), and the threshold is
-//   the midpoint of the latest 0-mark and the latest 1-mark, so it follows the marks' widths as
+//   the midpoint of the latest 0-mark and the latest 1-mark (a mark at the midpoint is a 1), so it follows the marks' widths as
 //   they drift while the adaptive threshold THR settles, also through a run of 1s (an all-ones
 //   address has no 1-then-0 pair after the preamble).
 // - Marks of 2 to 15 cycles are valid; shorter ones are glitches and are ignored; a longer
@@ -109,7 +109,9 @@ module nunok_logic (
       push_bit = 1'b0;
     end else if (valid && !bad_period && learned) begin
       push = 1'b1;
-      push_bit = ({w, 1'b0} > {1'b0, thr_sum});
+      // a 1 when the mark is at least the midpoint: a tie goes to 1, since the 1-marks shrink toward
+      // the 0-marks as THR climbs (an all-ones frame at ss_hot) while the 0-marks do not grow
+      push_bit = ({w, 1'b0} >= {1'b0, thr_sum});
     end else if (teach) begin
       push = 1'b1;   // the older mark of the first teaching pair is a 1; its 0 follows next cycle
       push_bit = 1'b1;

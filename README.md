@@ -197,12 +197,17 @@ ammeters, not the circuit (`doc/failures.md`); the figure above is from the benc
 
 ## Files
 
-`cells/` SPICE blocks; `layout/` the core's drawing script; `rtl/` logic; `tb/` the d_cosim wrapper; `benches/` ngspice decks
-(`benches/include/` the board, the logic's bridges, the frame's envelope and SETTLE's driver;
-`benches/blocks/` block benches); `scripts/` measurement (Python, numpy) and the CI driver;
-`tests/cases/` the project's own test inputs, `tests/faults/` the planted faults (patches),
-`tests/test_scripts.py` the measurement scripts' tests; `signoff/` the configurations (`nunok.toml`
-for every row; `nunok_detector.toml`, `nunok_threshold.toml`, `nunok_preamp.toml` for each drawn
-cell's DRC, LVS and one row), the locked limits (an exact copy, never edited) and `pending`; `doc/`
-the review table of both reviews (`design_review.rst`), design failure notes (`failures.md`) and the
-layout pictures.
+`cells/` SPICE blocks; `layout/` the core's drawing script; `rtl/` logic; `model/` the behavioural
+model (real-number SystemVerilog); `tb/` SystemVerilog benches (the d_cosim wrapper, the model's
+step bench, one-frame bench and random-frames bench, the tester's routine, the logic's
+self-checking bench and reset test); `flow/` the logic's stock OpenROAD flow (config, SDC, the
+script the `flow` bench runs); `benches/` ngspice decks (`benches/include/` the board, the logic's
+bridges, the frame's envelope and SETTLE's driver; `benches/blocks/` block benches;
+`benches/model/` the model's characterisation decks); `scripts/` measurement and characterisation
+(Python, numpy), the datasheet's plots, the CI driver; `tests/cases/` the project's own test inputs,
+`tests/faults/` the planted faults (patches), `tests/test_scripts.py` the measurement scripts'
+tests; `signoff/` the configurations (`nunok.toml` for every row; `nunok_detector.toml`,
+`nunok_threshold.toml`, `nunok_preamp.toml` for each drawn cell's DRC, LVS and one row), the locked
+limits (an exact copy, never edited) and `pending`; `doc/` the datasheet (`datasheet.md`), the
+review table of both reviews (`design_review.rst`), design failure notes (`failures.md`) and the
+plots and layout pictures.

@@ -288,3 +288,63 @@ Each entry: what failed, the cause, the fix. Newest last.
   still one edge in 40 at ff_hot (sample 36) and the delay at 3 mV rose to 128-134 ns; not kept.
 - Left: more margin at the cause, a V_fix that tracks the offset's spread or a comparator offset
   nearer the former one at the same speed (a larger pair and loads at a higher tail current).
+
+## Model: ENV's step read at one instant carried the carrier's ripple
+- What: the first characterisation deck read ENV at the mark's end (7.333 us) and at rest with
+  `find ... at=`; a rerun with ENV written out showed ENV with a carrier ripple of some +-30 mV at
+  433.92 MHz during a mark, so the reading depended on where in a carrier cycle the instant fell
+  (160.8 mV at -25 dBm at tt, against 220 mV a nanosecond before).
+- Cause: ENV is the doubler's output node; the ripple is filtered only after R_s (SIG) and R_f (THR).
+- Fix: the step is ENV's mean over the mark's last 100 ns less its mean over 100 ns at rest, in the
+  deck and in the model's bench alike (benches/model/detector_law.sp, tb/model_tb.sv); rise and
+  fall times are read on SIG, which is ENV less V_fix without the ripple.
+
+## Model: Icarus read every parameter of the file into the first one
+- What: with +model_params, the model in Icarus kept its defaults (env_error_pct 99.8 % in the first
+  `model` run at tt), while Verilator read the file right.
+- Cause: Icarus 13 matches a `case` on a string against its first item whatever the string; only a
+  'VVP ERROR: %cmp/u operand width mismatch' line on stderr told of it. Found by the tester's helper
+  run.
+- Fix: an if chain of string compares (model/nunok_afe_model.sv, set_param); an unknown name ends the
+  run with $fatal. A power code unknown while EN is high also ends the run (it had frozen the step at
+  the 0 dBm one).
+
+## Model: the rise time is not one constant, and THR is faster than R_f C_f
+- What: SIG's 50-90 % rise took 180-200 ns at -40 and -35 dBm and 5-13 ns at -20 and -10 dBm at tt;
+  one constant (the median) gave the wrong CMP timing at either end. THR rose over a 1333 ns mark by
+  35-46 % of ENV's step where a first-order R_f C_f of 4.1 us (the threshold bench's tau) gives 28 %.
+- Cause: the rectifier's charging current grows exponentially with the amplitude; R_f's capacitance
+  along its length (213 fF on the drawn resistor's body) makes THR's early response faster than the
+  single pole.
+- Fix: tau_rise = tau0 exp(-A / a_r), fitted in log over the fit powers; the model's THR time constant
+  is the one that gives THR's rise over the mark on the transistors (2.8 us at tt), from the same
+  runs, and the threshold bench's 4.1 us is not used by the model.
+
+## Logic: ties between the 1- and 0-marks decoded as 0, all-ones frames lost at a fast rate
+- What: the logic bench (tb/logic_tb.sv) around the model failed 8 checks, all in the second
+  review's case 1 with the ss_hot mark widths: WAKE did not rise at +2.5 % to +5 % rate at some clock
+  phases (34 % of phases at +2.5 %).
+- Cause: the 1-marks shrink to about 8 cycles while the latest 0-mark (from the preamble) reads 7,
+  so 2 w equals the sum of the latest 0- and 1-marks; a tie decoded as 0, and that 0 then became
+  the latest 0-mark, which moved the threshold up for the rest of the frame.
+- Fix: a tie decodes as 1 (2 w >= sum). The bench's failures went from 8 to 1: at +5 % and one
+  phase (23.4 ns) the 1- and 0-marks overlap at 7 cycles after the synchroniser, which no midpoint
+  separates. That check stays in the bench and is listed as a miss (logic_bench).
+
+## Flow: the logic is twice the planned size
+- What: the plan budgets about 150 cells; synthesis gave 327 (70 flops, 6270 um2), 409 after the
+  clock tree and repair buffers. In a 100 um core this was 66 % used at the floorplan and the placer
+  raised the density from 0.60 to 0.72.
+- Cause: the decoder's counters, width registers, the learned pair and the 12-bit history: 70
+  flops do not fit in 150 cells.
+- Fix: a 110 um core (60 % used after routing) in a 150 um die (flow/config.mk). The plan's figure
+  stays as written there; the datasheet gives the routed count.
+
+## Flow: routing slow on the platform's tracks, the router's violation count unread
+- What: global routing took 59 s (the whole flow 250 s wall, 385 s CPU) with the platform's tracks;
+  the first bench run failed with 'no final violation count'.
+- Cause: the platform's tracks miss the cells' grid; the router's line ends with a period
+  ('Number of violations = 0.').
+- Fix: 0.48/0.42 um tracks on Metal1 to Metal5 and a 0.3 layer adjustment (global routing 11 s, the
+  flow about 100 s wall, 150 s CPU); the pattern takes the period, and the count is checked against
+  the route stage's metrics file.
