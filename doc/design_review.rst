@@ -110,10 +110,11 @@ none, the row or run that covers it, and its status in the run named under the t
    * - Case 3
      - Start-up edges on the test pad while V_fix builds.
      - medium
-     - CMPO = CMP and TEST and not SETTLE, through gates. The tester's routine (count CMPO edges
-       from EN's rise) belongs to the model's bench, not built yet.
-     - logic case cmpo_gated; rows tester_quiet_edges (pending)
-     - logic case met; the tester's rows are pending (model not built)
+     - CMPO = CMP and TEST and not SETTLE, through gates. The tester's routine (tb/tester.sv)
+       counts CMPO edges and WAKE from EN's rise for 200 us with no input, in the bench model.
+     - logic case cmpo_gated; rows tester_quiet_edges, tester_quiet_wakes (every corner, model)
+     - met: no CMPO edge and no WAKE at any corner (model, CI run of a213f02); the model's CMP
+       does pulse while SETTLE is high after EN rises, which CMPO hides
 
 Statuses are from the CI run of 0f77623 (`.ci/run` on a clean clone): the frame, quiet, offset,
 startup and restart rows with the detector, threshold and preamp extracted and the bias and

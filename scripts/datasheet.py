@@ -66,7 +66,7 @@ def env_step_plot(run, doc):
     ax.axvline(-30, color="grey", lw=0.5)
     ax.set_xlabel("available input power (dBm)")
     ax.set_ylabel("ENV step at the 1-mark's end (mV)")
-    ax.set_title("ENV step: transistors (extracted detector) and model; -30 dBm not fitted")
+    ax.set_title("ENV step, transistors and model (-30 dBm not fitted)", fontsize=10)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
@@ -187,7 +187,7 @@ def main():
         frame_plot(sys.argv[2], doc)
     table = electrical_table(run)
 
-    lines = ["<!-- generated:begin (scripts/datasheet.py from " + run + "; do not edit by hand) -->", ""]
+    lines = ["<!-- generated:begin (scripts/datasheet.py from " + os.environ.get("DATASHEET_RUN_NAME", run) + "; do not edit by hand) -->", ""]
     lines.append("### Electrical table: every row at each corner (the worst value there), values.csv of that run")
     lines.append("")
     lines += table

@@ -87,9 +87,12 @@ square-law limit (its two constants run to large values whose ratio alone counts
 
 ![Preamp-comparator offset, 40 mismatch samples a corner](offset_hist.png)
 
-Model against the transistors' whole-circuit frames (CI): the model has no mismatch and no
-detector headroom limit, so it wakes at ss_cold where the transistors do not (the model's
-tester routine reads the right word there); the frame rows' results are in the table below.
+Model against the transistors' whole-circuit frames (the table 'WAKE, model against the transistor
+frame runs' below): they agree at tt and ss_hot; the model wakes where the transistors do not at
+ss_cold at -30 dBm (own and all-ones: the model's laws carry the corner's step and timing, not the
+marks merging in the starved detector) and at ff_hot at -10 dBm (the model's fall law, fitted at
+single marks, does not carry the stretch that ENV's slow fall after a strong mark gives a frame).
+These are the model's known limits; its rows (step within 25 %, the tester's routine) hold.
 
 ## Layout
 
@@ -101,7 +104,7 @@ Liberty with a 5 % derate in the table below (flow bench).
 
 ## Tables
 
-<!-- generated:begin (scripts/datasheet.py from /tmp/fakerun; do not edit by hand) -->
+<!-- generated:begin (scripts/datasheet.py from the run folder of the CI run of a213f02 (a clean clone's build/signoff/nunok); the frame plot from a saved-node rerun of that run's tt -30 dBm deck; do not edit by hand) -->
 
 ### Electrical table: every row at each corner (the worst value there), values.csv of that run
 
@@ -116,19 +119,19 @@ Liberty with a 5 % derate in the table below (flow bench).
 | listen_current: listening analog current, no input | <= 1.5 | uA | 0.83 | - | - | - | 0.83 | 0.83 |
 | powerdown_current: analog power-down current, EN low | <= 50 | nA | - | - | - | 31.02 | 31.02 | 31.02 |
 | bias_startup: every bias current within 5% of its final value, after EN rises and after a supply ramp with EN high (the worse) | <= 5 | us | 1.473 | 4.613 | 1.7 | 1.562 | 1.473 | 4.613 |
-| model_envelope_agreement: model envelope step at -30 dBm against the transistors | <= 25 | % | - | - | - | - | - | - |
-| missed_wakes: missed wakes in 10,000 random own-address frames at -30 dBm, 5% rate offset, noise from .noise (below 1e-3) | <= 9 |  | - | - | - | - | - | - |
-| false_wakes: stretch: false wakes in 100,000 random off-address frames at -30 dBm (below 1e-4) | <= 9 (stretch) |  | - | - | - | - | - | - |
-| tester_word: production test: decoded bits read on DATA with STROBE at -30 dBm, wrong bits | <= 0 |  | - | - | - | - | - | - |
-| tester_quiet_edges: production test: comparator edges on the test pad with no input | <= 0 |  | - | - | - | - | - | - |
-| tester_quiet_wakes: production test: WAKE with no input | <= 0 |  | - | - | - | - | - | - |
-| logic_bench: self-checking logic bench around the model, failed checks | <= 0 |  | - | - | - | - | - | - |
-| logic_reset: reset test, outputs unknown after reset | <= 0 |  | - | - | - | - | - | - |
-| flow_routed: logic routed by the stock flow, violations | <= 0 |  | - | - | - | - | - | - |
-| flow_setup_slow: setup slack, slow corner, 5% derate | >= 0 | ns | - | - | - | - | - | - |
-| flow_hold_slow: hold slack, slow corner, 5% derate | >= 0 | ns | - | - | - | - | - | - |
-| flow_setup_fast: setup slack, fast corner, 5% derate | >= 0 | ns | - | - | - | - | - | - |
-| flow_hold_fast: hold slack, fast corner, 5% derate | >= 0 | ns | - | - | - | - | - | - |
+| model_envelope_agreement: model envelope step at -30 dBm against the transistors | <= 25 | % | 2.907 | 6.623 | 1.477 | 3.931 | 1.477 | 6.623 |
+| missed_wakes: missed wakes in 10,000 random own-address frames at -30 dBm, 5% rate offset, noise from .noise (below 1e-3) | <= 9 |  | 0 | - | - | - | 0 | 0 |
+| false_wakes: stretch: false wakes in 100,000 random off-address frames at -30 dBm (below 1e-4) | <= 9 (stretch) |  | 0 | - | - | - | 0 | 0 |
+| tester_word: production test: decoded bits read on DATA with STROBE at -30 dBm, wrong bits | <= 0 |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| tester_quiet_edges: production test: comparator edges on the test pad with no input | <= 0 |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| tester_quiet_wakes: production test: WAKE with no input | <= 0 |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| logic_bench: self-checking logic bench around the model, failed checks | <= 0 |  | 1 | - | - | - | 1 | 1 |
+| logic_reset: reset test, outputs unknown after reset | <= 0 |  | 0 | - | - | - | 0 | 0 |
+| flow_routed: logic routed by the stock flow, violations | <= 0 |  | 0 | - | - | - | 0 | 0 |
+| flow_setup_slow: setup slack, slow corner, 5% derate | >= 0 | ns | 1.696 | - | - | - | 1.696 | 1.696 |
+| flow_hold_slow: hold slack, slow corner, 5% derate | >= 0 | ns | 0.369 | - | - | - | 0.369 | 0.369 |
+| flow_setup_fast: setup slack, fast corner, 5% derate | >= 0 | ns | 1.877 | - | - | - | 1.877 | 1.877 |
+| flow_hold_fast: hold slack, fast corner, 5% derate | >= 0 | ns | 0.121 | - | - | - | 0.121 | 0.121 |
 | quiet_edges: no CMP edge with no input once SETTLE falls, to 10 us after EN rises, mismatch samples (review R2) | <= 0 |  | 0 (40 values) | 3 (40 values) | 0 (40 values) | 1 (40 values) | 0 | 3 |
 | rfin_max_m10dbm: RFIN's positive peak at -10 dBm, held by the limiter below ESD conduction (review R4) | <= 0.4 | V | 0.4765 | 0.5359 | 0.4987 | 0.4032 | 0.4032 | 0.5359 |
 | rfin_min_m10dbm: RFIN's negative peak at -10 dBm, held by the limiter below ESD conduction (review R4) | >= -0.4 | V | -0.4504 | -0.5101 | -0.4736 | -0.3783 | -0.5101 | -0.3783 |
@@ -141,9 +144,20 @@ Liberty with a 5 % derate in the table below (flow bench).
 | Corner | -40 dBm tr / model (mV) | -35 dBm tr / model (mV) | -30 dBm tr / model (mV) | -25 dBm tr / model (mV) | -20 dBm tr / model (mV) | -10 dBm tr / model (mV) | error at -30 dBm |
 |---|---|---|---|---|---|---|---|
 | tt | 16.1 / 16.2 | 47.0 / 46.6 | 118.1 / 114.7 | 192.1 / 189.2 | 212.1 / 210.7 | 213.1 / 214.4 | -2.9 % |
-| ss_cold | 16.1 / 16.2 | 47.0 / 46.6 | 118.1 / 114.7 | 192.1 / 189.2 | 212.1 / 210.7 | 213.1 / 214.4 | -2.9 % |
-| ss_hot | 16.1 / 16.2 | 47.0 / 46.6 | 118.1 / 114.7 | 192.1 / 189.2 | 212.1 / 210.7 | 213.1 / 214.4 | -2.9 % |
-| ff_hot | 16.1 / 16.2 | 47.0 / 46.6 | 118.1 / 114.7 | 192.1 / 189.2 | 212.1 / 210.7 | 213.1 / 214.4 | -2.9 % |
+| ss_cold | 7.2 / 8.9 | 28.9 / 26.4 | 86.6 / 80.8 | 219.5 / 222.0 | 366.5 / 361.2 | 383.3 / 388.3 | -6.6 % |
+| ss_hot | 10.3 / 10.2 | 30.7 / 30.5 | 83.5 / 82.2 | 176.7 / 174.6 | 236.0 / 236.5 | 249.6 / 249.4 | -1.5 % |
+| ff_hot | 11.6 / 11.5 | 33.7 / 32.7 | 75.5 / 72.5 | 109.8 / 108.0 | 122.4 / 123.1 | 128.9 / 129.1 | -3.9 % |
+
+### WAKE, model against the transistor frame runs (frame bench; model bench's model_frame_tb)
+
+| Case | tt tr / model | ss_cold tr / model | ss_hot tr / model | ff_hot tr / model |
+|---|---|---|---|---|
+| own_m30 | 1 / 1 | 0 / 1 | 1 / 1 | 1 / 1 |
+| other_m30 | 0 / 0 | - / 0 | - / 0 | - / 0 |
+| all_ones_m30 | 1 / 1 | 0 / 1 | 1 / 1 | 1 / 1 |
+| own_m10 | 1 / 1 | 1 / 1 | 1 / 1 | 0 / 1 |
+
+Where the model and the transistors differ: own_m30 at ss_cold: transistors 0, model 1; all_ones_m30 at ss_cold: transistors 0, model 1; own_m10 at ff_hot: transistors 0, model 1.
 
 ### Offset samples (offset bench)
 
