@@ -7,7 +7,7 @@ preamble 1010 and an 8-bit address at 500 kb/s; each bit is a mark of one or two
 period. The analog core is hand-written SPICE on the kit's sg13_lv devices, rhigh, rsil and
 cap_cmim; the logic is synthesisable SystemVerilog for sg13g2_stdcell.
 
-Status (CI run of a213f02, `.ci/run` on a clean clone: @CIRESULT@). The detector, threshold
+Status (CI run of a213f02, `.ci/run` on a clean clone: the spec check SIGNOFF OPEN, every failed row pending; the faults check failed on the logic fault, whose row also fails without it (signoff asks for that fault to be listed as pending, which it now is in 56cb20a); SIGNOFF PASS for the three drawn cells). The detector, threshold
 network and preamp are drawn (`layout/core.py`) and pass DRC, LVS and a row each on their extracted
 netlists; every whole-circuit figure below simulates those three extracted and the bias and
 comparator as schematics. Met on transistors: the own address at -30 dBm wakes at tt, ss_hot and
@@ -19,13 +19,14 @@ by the bench `model`) predicts the -30 dBm ENV step within 1.5-6.6 % at every co
 the tester's routine reads the right word and sees no edge and no WAKE with no input at every
 corner (model); the model misses none of 10,000 random own-address frames and wakes on none of
 100,000 off-address frames at tt; the logic routes with no violation and positive setup and hold
-slack at the slow and fast Liberty (5 % derate); the reset test sees no unknown output; the four
-planted faults are caught. Not met, each in `signoff/pending` with its figure: every -30 dBm wake
+slack at the slow and fast Liberty (5 % derate); the reset test sees no unknown output; three of the four
+planted faults are caught (bias R_b slip, bias I_THR width slip, preamp layout pattern); the logic's
+is listed, as above. Not met, each in `signoff/pending` with its figure: every -30 dBm wake
 row at ss_cold (1.08 V, 0 C), where the detector's four stacked junctions need about 1.3 V (three
 attempts in `doc/failures.md`); -10 dBm at ff_hot; quiet start-up at ss_cold and ff_hot in some
 mismatch samples; RFIN within +-0.4 V at -10 dBm; one check of the logic bench (an all-ones frame
 with the ss_hot mark widths at +5 % rate). The specification's 30-minute aim for CI is missed
-(@CITIME@). The datasheet is `doc/datasheet.md`.
+(5112 s wall and 428 CPU-minutes in that run; see the runtimes below). The datasheet is `doc/datasheet.md`.
 
 ## Pins
 
@@ -124,9 +125,11 @@ prints its wall time and the CPU time of everything it ran.
 
 ## Benches and their runtimes
 
-CI run of 0f77623 (`.ci/run` on a clean clone with an empty HOME, this machine, 8 cores, one ngspice
-thread a run): 2906 s wall and 266 CPU-minutes (user time of everything it ran, printed by
-`.ci/run`; 1.2 minutes of system time besides). The wall times of single runs below are from a
+CI run of a213f02 (`.ci/run` on a clean clone with an empty HOME, this machine, 8 cores, one ngspice
+thread a run): 5112 s wall and 428 CPU-minutes (user time of everything it ran, printed by
+`.ci/run`; 2.8 minutes of system time besides); signoff's spec check took 4303 s and its faults
+check 685 s. The rows model, frames, logic and flow below are from that run; the others are from
+the CI run of 0f77623 (2906 s wall, 266 CPU-minutes), whose benches a213f02 did not change. The wall times of single runs below are from a
 run's netlist to the end of its log, eight runs at once.
 
 | Bench | Deck | Runs in CI | One run (wall) | All its runs |
