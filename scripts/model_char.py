@@ -200,7 +200,7 @@ def fit(law, comp, noise):
     best = None
     for vt0 in (30.0, 60.0, 120.0):
         for m0 in (1.0, 2.0, 4.0):
-            k0 = 4 * vt0 * step[0] / amp[0] ** 2 * 1.0 / max(1e-9, 1.0)
+            k0 = 4 * vt0 * step[0] / amp[0] ** 2   # the square law at the weakest power
             x, err = nelder_mead(law_err, [math.log(max(k0, 1e-3)), math.log(vt0), math.log(1.2 * step.max()), math.log(m0)],
                                  [0.5, 0.5, 0.3, 0.5], iters=1500)
             if best is None or err < best[1]:
