@@ -29,17 +29,19 @@ XM3  P3  VP VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=
 XM4  VP  VP VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * MPC4: PMOS diode under M4, makes VPC = VP - Vsg, so M3's drain sits at VP like M4's
 XMPC4 VPC VPC VP VP   sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-* MC2: NMOS cascode of M2, 8x MD2's W/L so its Vgs is ~nVt ln 8 smaller: M2's drain sits
+* MC2: NMOS cascode of M2, 8 fingers of MD2's unit (1u/1u) so its Vgs is ~nVt ln 8 smaller: M2's drain sits
 * ~I R_b above VN and M2 gets the same Vds as M1 (at ff_hot VN is only 0.11 V; with MC2 = MD2
 * M2 had 50 mV and fell out of saturation, and I dropped 23 % below n Vt ln K / R_b)
-XMC2 VPC VC D2   VSSA sg13_lv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-* M2: K = 8 units (ln 8 = 2.08), same L as M1 so the ratio is set by W alone
-XM2  D2  VN NS   VSSA sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-* R_b: rhigh ~3.0 MOhm (n Vt ln 8 ~ 67 mV at 25 nA); w=0.5u, folded in layout
-XRB  NS  NB VSSA rhigh w=0.5u l=1045u b=0
+XMC2 VPC VC D2   VSSA sg13_lv_nmos w=8u l=1u ng=8 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* M2: K = 8 fingers of M1's unit (1u/4u, ln 8 = 2.08): a single 8u finger would not carry 8x
+* M1's current density ratio (PSP's narrow-width effects), so the ratio is built of units
+XM2  D2  VN NS   VSSA sg13_lv_nmos w=8u l=4u ng=8 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* R_b: rhigh ~2.1 MOhm, ~54 mV across it at 25 nA (U_t ln 8: M2's source lifts off its body,
+* so the body effect cancels n); l sets 25 nA at tt with K = 8 true units; w=0.5u, folded in layout
+XRB  NS  NB VSSA rhigh w=0.5u l=748u b=0
 * MRB: EN switch under R_b. With EN low the K side (MC2, M2, gates at VSSA, W 8u) still leaked
 * ~10 nA at ff_hot from VPC; a third off device in the stack stops it (power-down 51 -> 42 nA at
-* ff_hot). On, it is a few kOhm at most against R_b's 3 MOhm (IB_DET at tt: 24.97 -> 24.96 nA).
+* ff_hot). On, it is a few kOhm at most against R_b's 2.1 MOhm (IB_DET at tt: 24.97 -> 24.96 nA).
 * Its gate sits on EN, so its oxide leakage is drawn from the EN pin, not VDDA.
 XMRB NB  EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * --- outputs: one unit each (25 nA); DET, PRE, CMP cascoded by a copy of MD2 ---
