@@ -17,10 +17,11 @@ import os
 
 import pya
 
-# ---------------------------------------------------------------- layers and rules
+# layers and rules
 ACTIV, POLY, CONT, M1, M2, M3, M4, M5, TM1 = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 TV1 = (125, 0)
 PSD, NWELL = (14, 0), (31, 0)
+MIM = (36, 0)
 VIAS = {1: ((19, 0), M1, M2), 2: ((29, 0), M2, M3), 3: ((49, 0), M3, M4), 4: ((66, 0), M4, M5)}
 METALS = [M1, M2, M3, M4, M5]
 CUT, ENC = 0.19, 0.05          # via size; metal enclosure on every side (endcap rule)
@@ -134,7 +135,7 @@ class Shapes:
         return box
 
 
-# ---------------------------------------------------------------- devices
+# devices
 class Mos:
     """A turned MOS: act (Activ box), s (bottom Metal1 strip), d (top strip), gate (poly over Activ, y range)."""
 
@@ -153,6 +154,14 @@ class Mos:
         poly = self.shapes.bbox(POLY)
         self.gate = (poly.bottom, poly.top)
         self.cx = um((self.act.left + self.act.right) / 2)
+
+
+def mos_frame(d, model, w, l):
+    """A turned MOS's Activ height, its gate's middle and its top strip's middle above the Activ's bottom,
+    measured from the PCell (the variant that Mos then places): for a row's lines before it is drawn."""
+    shapes = Shapes(d.ly, d.variant(model, w=f"{w:g}u", l=f"{l:g}u", ng="1"), pya.DTrans(pya.DTrans.R90, pya.DVector()))
+    act, poly, top = shapes.bbox(ACTIV), shapes.bbox(POLY), shapes.boxes(M1)[-1]
+    return um(act.height()), um((poly.bottom + poly.top) / 2 - act.bottom), um((top.bottom + top.top) / 2 - act.bottom)
 
 
 def gate_pad(d, m, tie=None, left=False):
@@ -225,7 +234,7 @@ def resistor(d, model, w, l, x, y):
     return heads[0], heads[-1]
 
 
-# ---------------------------------------------------------------- rows of matched devices
+# rows of matched devices
 class Unit:
     """One finger: model, W, L, the nets of its bottom strip, gate and top strip; tie for dummies and diodes."""
 
@@ -239,7 +248,7 @@ SHARED_GAP = 0.21   # Activ to Activ under one poly band (Act.b)
 
 
 def mos_row(d, units, x0, y0, well_net, gate_lines=None, above=(), below=(), tap_above=True, tap_below=True,
-            act_top=None, tap_hi=None, tap_left=None, tap_line=M1, shared=None, local=()):
+            act_top=None, tap_hi=None, tap_left=None, tap_line=M1, shared=None, local=(), strip_line=None):
     """A row of turned MOS with Activ bottoms at y0, from x0 rightwards, between two tap strips.
     A strip on well_net joins the tap strip on its side (where there is none, the unit's tie must hold
     it: a dummy tied 'both'); any other strip goes to the Metal2 track of its net: above (nets from
@@ -253,7 +262,8 @@ def mos_row(d, units, x0, y0, well_net, gate_lines=None, above=(), below=(), tap
     act_top and tap_hi put the tracks and the upper tap where a neighbouring row has them; tap_left
     starts the taps at a neighbouring row's end (their implant then has no notch); tap_line is the
     layer of the taps' lines to the trunks. local: nets whose track lines run only between their own
-    vias and go to no trunk (the caller joins them). Returns (devices, x_end, upper tap's Activ y, Activ top)."""
+    vias and go to no trunk (the caller joins them). strip_line = (NET, y): NET's Metal2 line runs at y, over
+    the top strips, where its top strips take their vias with no stub. Returns (devices, x_end, upper tap's Activ y, Activ top)."""
     gate_lines = gate_lines or {}
     kind = "n" if units[0].model == "pmos" else "p"
     devs, x, band = [], x0, []
@@ -295,6 +305,8 @@ def mos_row(d, units, x0, y0, well_net, gate_lines=None, above=(), below=(), tap
     x_end = last.pad.right if last.pad else last.act.right + 0.18
     act_top = act_top or max(m.act.top for m in devs)
     up = {net: um(act_top + 0.6 + TRACK * k) for k, net in enumerate(above) if net}
+    if strip_line:
+        up[strip_line[0]] = um(strip_line[1])
     down = {net: um(y0 - 0.6 - TRACK * k) for k, net in enumerate(below) if net}
     tap_lo = um(y0 - TAP_GAP - TAP_H - TRACK * len(below))
     if tap_above and tap_hi is None:
@@ -376,7 +388,7 @@ def nwell(d, x1, y1, x2, y2):
     d.box(NWELL, x1, y1, x2, y2)
 
 
-# ---------------------------------------------------------------- nunok_preamp
+# nunok_preamp
 def preamp():
     d = Drawing("nunok_preamp")
     # Sizes from cells/nunok_preamp.spice (W, L in um), one finger a unit:
@@ -390,19 +402,35 @@ def preamp():
     SINK_ROWS = ["ABABABABABABABRABABABAB", "BABABABARRBABRABABABABA"]
     PAIR = "DABBAD"                           # ABBA with a dummy at each end
     MIRROR_ROWS = ["DTTTBTTTD", "DTTTRTTTD"]  # 12 tail fingers around the bias diode and the sink reference
-    # Each output wire costs ~0.075 fF/um to ground and twice that to a neighbour at minimum space,
-    # and the outputs' capacitance sets the -3 dB frequency: OUTN runs above each row (XMN3's and
-    # XMP1's drains at the top), OUTP below (XMN4's and XMP2's at the bottom), never side by side.
+    # Every finger of XMN3 and XMN4, XMP1 and XMP2, XMN1 and XMN2 has its source on its bottom strip and
+    # its drain on its top strip, so the two halves of each matched pair have the same orientation and
+    # current direction finger for finger, and a source-drain asymmetry of the PCell cancels instead of
+    # showing as an offset (mirrored halves would hide one that no extraction shows).
+    # Both outputs therefore leave each row at its top, and their drains alternate in the sink rows: the
+    # near output's Metal2 line runs over the top strips (vias, no stubs), the far one's FREE tracks above
+    # it, its Metal1 stubs passing under the near line. The outputs' capacitance sets the -3 dB frequency;
+    # in Magic's extraction, stubs to tracks one free track apart coupled OUTN to OUTP by 8.3 fF (1.61 MHz
+    # at tt against 1.88 MHz with the mirrored rows' 1.7 fF); this drawing couples them by 4.5 fF
+    # (1.84 MHz), 3 free tracks by 4.1 fF (1.85 MHz). The near output alternates (OUTN in the diode and
+    # first sink row, OUTP in the second and in the pair's) so each has 12 drains on the far track.
+    # In the pair's row INP's gate line lies nearer the top strips than INN's: OUTP, near there, moves
+    # with INP, so their coupling (1.2 fF) is not multiplied by the gain as INP's to OUTN (0.5 fF) is.
+    FREE = 2                                  # free tracks between the near output's line and the far one's
+
+    def outs(near, y_strip):
+        """A row's strip_line and tracks above: near on its top strips, the other output FREE tracks above."""
+        far = "OUTP" if near == "OUTN" else "OUTN"
+        return {"strip_line": (near, y_strip), "above": [None] * FREE + [far]}
 
     def sink(ch):
         return {"A": Unit("XMN3", "nmos", W_SINK, L_SINK, "VSSA", "NREF", "OUTN"),
-                "B": Unit("XMN4", "nmos", W_SINK, L_SINK, "OUTP", "NREF", "VSSA"),
+                "B": Unit("XMN4", "nmos", W_SINK, L_SINK, "VSSA", "NREF", "OUTP"),
                 "R": Unit("XMNR", "nmos", W_SINK, L_SINK, "VSSA", "NREF", "NREF"),   # diode
                 "D": Unit("dummy", "nmos", W_SINK, L_SINK, "VSSA", "VSSA", "VSSA", tie="both")}[ch]
 
     def pair(ch):
         return {"A": Unit("XMP1", "pmos", W_PAIR, L_PAIR, "TAIL", "INP", "OUTN"),
-                "B": Unit("XMP2", "pmos", W_PAIR, L_PAIR, "OUTP", "INN", "TAIL"),
+                "B": Unit("XMP2", "pmos", W_PAIR, L_PAIR, "TAIL", "INN", "OUTP"),
                 "D": Unit("dummy", "pmos", W_PAIR, L_PAIR, "TAIL", "TAIL", "TAIL", tie="both")}[ch]
 
     def mirror(ch):
@@ -415,29 +443,35 @@ def preamp():
         """The Activ bottom of a row whose lower tap is the strip at tap_hi."""
         return um(tap_hi + TAP_H + TAP_GAP + TRACK * len(below))
 
-    x0, y = 0.0, next_row(-TAP_H - TAP_GAP - TRACK, ["OUTP"])
+    # the PCells' Activ height, gate middle and top strip middle above the Activ's bottom (for these:
+    # L + 0.68, L / 2 + 0.34 and L + 0.53)
+    sink_h, sink_g, sink_d = mos_frame(d, "nmos", W_SINK, L_SINK)
+    _, pair_g, pair_d = mos_frame(d, "pmos", W_PAIR, L_PAIR)
+    _, mir_g, _ = mos_frame(d, "pmos", W_MIR, L_MIR)
+    x0, y = 0.0, next_row(-TAP_H - TAP_GAP, [])
     # diodes first, at the trunks' end of the lower sink row's tracks: dummy, XMN1, XMN2, dummy
     dio = [Unit("dummy", "nmos", W_DIO, L_DIO, "VSSA", "VSSA", "VSSA", tie="both"),
            Unit("XMN1", "nmos", W_DIO, L_DIO, "VSSA", "OUTN", "OUTN", tie="top"),
-           Unit("XMN2", "nmos", W_DIO, L_DIO, "OUTP", "OUTP", "VSSA", tie="bot"),
+           Unit("XMN2", "nmos", W_DIO, L_DIO, "VSSA", "OUTP", "OUTP", tie="top"),
            Unit("dummy", "nmos", W_DIO, L_DIO, "VSSA", "VSSA", "VSSA", tie="both")]
-    dio_top = um(y + L_SINK + 0.68)            # the sink row's Activ top: the same tracks
-    _, dio_end, _, _ = mos_row(d, dio, x0, y, "VSSA", {}, ["OUTN"], ["OUTP"], act_top=dio_top,
-                               tap_hi=um(dio_top + 0.6 + TRACK + 0.1))
+    dio_top = um(y + sink_h)                   # the sink row's Activ top: the same tracks
+    row0 = outs("OUTN", y + sink_d)
+    _, dio_end, _, _ = mos_row(d, dio, x0, y, "VSSA", {}, below=[], act_top=dio_top,
+                               tap_hi=um(dio_top + 0.6 + TRACK * len(row0["above"]) + 0.1), **row0)
     for r, pattern in enumerate(SINK_ROWS):
         units = [sink("D")] + [sink(ch) for ch in pattern] + [sink("D")]
         start = dio_end + 1.0 if r == 0 else x0
-        _, x_end, tap_hi, act_top = mos_row(d, units, start, y, "VSSA", {"NREF": um(y + 0.34 + L_SINK / 2)},
-                                            ["OUTN"], ["OUTP"], shared="NREF",
+        _, x_end, tap_hi, act_top = mos_row(d, units, start, y, "VSSA", {"NREF": um(y + sink_g)},
+                                            below=[], shared="NREF", **outs("OUTN" if r == 0 else "OUTP", y + sink_d),
                                             tap_left=dio_end + 0.3 if r == 0 else None,
                                             tap_below=True if r == 0 else "given")
-        y = next_row(tap_hi, ["OUTP"])
+        y = next_row(tap_hi, [])
     # input pair in its own n-well (body on TAIL), 1 um clear of the substrate tap
     well_lo = um(tap_hi + TAP_H + 1.0)
-    y = next_row(well_lo + 0.4, ["OUTP"])
-    mid = y + 0.34 + L_PAIR / 2
+    y = next_row(well_lo + 0.4, [])
+    mid = y + pair_g
     _, x_end, tap_hi, _ = mos_row(d, [pair(ch) for ch in PAIR], x0, y, "TAIL",
-                                  {"INP": um(mid - 0.4), "INN": um(mid + 0.4)}, ["OUTN"], ["OUTP"])
+                                  {"INP": um(mid + 0.4), "INN": um(mid - 0.4)}, below=[], **outs("OUTP", y + pair_d))
     well_hi = um(tap_hi + TAP_H + 0.4)
     nwell(d, x0 - 0.7, well_lo, x_end + 0.7, well_hi)
     # tail and bias mirrors in the VDDA n-well, 2 um from the pair's (NW.b1 asks 1.8)
@@ -445,7 +479,7 @@ def preamp():
     y = next_row(well_lo + 0.4, [])
     for pattern in MIRROR_ROWS:
         _, x_end, tap_hi, _ = mos_row(d, [mirror(ch) for ch in pattern], x0, y, "VDDA",
-                                      {"IB": um(y + 0.34 + L_MIR / 2)}, ["TAIL", "NREF"], shared="IB")
+                                      {"IB": um(y + mir_g)}, ["TAIL", "NREF"], shared="IB")
         y = next_row(tap_hi, [])
     nwell(d, x0 - 0.7, well_lo, x_end + 0.7, tap_hi + TAP_H + 0.4)
     d.trunks(["VDDA", "IB", "NREF", "TAIL", "INP", "INN", "VSSA", None, "OUTN", None, None, "OUTP"], x0 - 0.6,
@@ -454,7 +488,7 @@ def preamp():
     return d
 
 
-# ---------------------------------------------------------------- nunok_threshold
+# nunok_threshold
 def threshold():
     d = Drawing("nunok_threshold")
     # Sizes from cells/nunok_threshold.spice (um):
@@ -491,11 +525,11 @@ def threshold():
     # top plate (TopMetal1) to THR by a tab up to THR's track above it
     x_c = um(n_end + 3.5)
     y_c = um(y_vssa + 1.5)
-    d.place(d.variant("cmim", w=f"{C_SIDE:g}u", l=f"{C_SIDE:g}u"), pya.DTrans(pya.DVector(x_c, y_c)))
+    cf = mim(d, C_SIDE, x_c, y_c)
     d.box(M5, x_c + 1.0, y_vssa - 0.3, x_c + 3.0, y_c)
     d.stack(x_c + 2.0, y_vssa, 2, 5)
     d.line("VSSA", M2, y_vssa, n_end, x_c + 2.25)
-    y_thr = um(y_c + C_SIDE + 0.6 + 0.6 + 0.8)       # THR's track: its Metal5 island 0.6 clear of the plate
+    y_thr = um(cf.metal5.top + 0.6 + 0.8)            # THR's track: its Metal5 island 0.6 clear of the bottom plate
     d.box(TM1, x_c + 1.6, y_c + C_SIDE - 1.0, x_c + 3.4, y_thr + 1.0)
     d.box(M5, x_c + 1.5, y_thr - 0.8, x_c + 5.0, y_thr + 0.8)
     d.box(TV1, x_c + 2.29, y_thr - 0.21, x_c + 2.71, y_thr + 0.21)   # TopVia1
@@ -549,7 +583,7 @@ def threshold():
     return d
 
 
-# ---------------------------------------------------------------- nunok_detector
+# nunok_detector
 def tap_v(d, x, y1, y2):
     """An upright substrate tap strip (Activ x to x + TAP_H, pSD, contacts every 0.5 um, Metal1) from y1 to y2;
     its contacts stay 0.5 um clear of its ends, where horizontal strips may meet it."""
@@ -561,11 +595,32 @@ def tap_v(d, x, y1, y2):
     d.box(M1, x, y1 - 0.1, x + TAP_H, y2 + 0.1)           # into the horizontal strips' Metal1
 
 
+class Cap:
+    """A square cap_cmim as its PCell draws it, measured from the variant's own shapes: inset, how far its
+    TopMetal1 top plate's edge lies inside its MIM's (negative: beyond it); margin, how far its Metal5 bottom
+    plate reaches beyond its MIM. place(x, y) puts the MIM's lower left at (x, y); then box (the MIM), plate
+    (TopMetal1) and metal5 are the placed shapes' boxes, and left, right, bottom, top the MIM's edges."""
+
+    def __init__(self, d, side):
+        self.d, self.side = d, side
+        self.cell = d.variant("cmim", w=f"{side:g}u", l=f"{side:g}u")
+        own = Shapes(d.ly, self.cell, pya.DTrans())
+        self.mim0, plate, metal5 = own.bbox(MIM), own.bbox(TM1), own.bbox(M5)
+        self.inset = um(plate.left - self.mim0.left)
+        self.margin = um(self.mim0.left - metal5.left)
+        # the drawing below assumes a square PCell: the same inset and margin on every side
+        assert abs(plate.top - self.mim0.top + self.inset) < 0.003 and abs(metal5.top - self.mim0.top - self.margin) < 0.003
+
+    def place(self, x, y):
+        shapes = self.d.place(self.cell, pya.DTrans(pya.DVector(x - self.mim0.left, y - self.mim0.bottom)))
+        self.box, self.plate, self.metal5 = shapes.bbox(MIM), shapes.bbox(TM1), shapes.bbox(M5)
+        self.left, self.right, self.bottom, self.top = self.box.left, self.box.right, self.box.bottom, self.box.top
+        return self
+
+
 def mim(d, side, x, y):
-    """A square cap_cmim with its MIM's lower left at (x, y); returns the MIM box (Metal5 0.6 beyond it, the
-    TopMetal1 plate 0.16 to 0.48 inside it, with the size: 0.32 at 8.2 um, 0.48 at 6, 0.18 at 18, 0.16 at 23)."""
-    d.place(d.variant("cmim", w=f"{side:g}u", l=f"{side:g}u"), pya.DTrans(pya.DVector(x, y)))
-    return pya.DBox(x, y, x + side, y + side)
+    """A square cap_cmim placed with its MIM's lower left at (x, y); returns its Cap."""
+    return Cap(d, side).place(x, y)
 
 
 def top_via(d, x, y, stack_x, low):
@@ -621,7 +676,7 @@ def detector():
     ORDER = ["ENV", "VSSA", "VREF", "VTOP", "VDDA", "ENB", "IB", "H", "EN"]   # ENV not beside VREF
     x0 = 0.0                                     # the replica's and the core rows' start, right of the trunks
 
-    # ---- replica: one column VTOP | XR1 | R1 | XR2 | R2 | XR3 | R3 | XR4 | VREF, the main chain's unit
+    # replica: one column VTOP | XR1 | R1 | XR2 | R2 | XR3 | R3 | XR4 | VREF, the main chain's unit
     y_ring = 0.0
     x_rl = x0 + 3.1                              # the ring's left wall, past the replica's gate pads
     # the tap strip over the limiter, whose two fingers stand 2 L + 1.06 tall on their shared diffusion
@@ -629,7 +684,7 @@ def detector():
     yb = um(y_div + TAP_H + TAP_GAP)             # the chains' bottom
     rep, rsy = junctions(d, x0 + 0.3, yb, 1, W_D, L_D)
 
-    # ---- limiter: XML1 (VSSA | gate RFIN | RFIN) under XML2 (RFIN | gate VSSA | VSSA) on one RFIN diffusion
+    # limiter: XML1 (VSSA | gate RFIN | RFIN) under XML2 (RFIN | gate VSSA | VSSA) on one RFIN diffusion
     x_lim, y_lim = x_rl + 1.4, y_ring + TAP_H + TAP_GAP
     ml1 = Mos(d, "nmos", W_L, L_L, x_lim, y_lim)
     ml2 = Mos(d, "nmos", W_L, L_L, x_lim, y_lim + ml1.d.bottom - ml1.s.bottom)
@@ -641,7 +696,7 @@ def detector():
     d.box(M3, x_lim + 0.05, y_rf - 0.3, x_lim + 0.55, y_rf + 0.3)
     d.label(M3, "RFIN", x_lim + 0.3, y_rf)
 
-    # ---- main chain: 7 columns VTOP | XD1 | A1 | XD2 | V1 | XD3 | A2 | XD4 | ENV
+    # main chain: 7 columns VTOP | XD1 | A1 | XD2 | V1 | XD3 | A2 | XD4 | ENV
     cols, sy = junctions(d, x_rl + 1.0, yb, 7, W_D, L_D)
     y_vtop, y_a1, y_v1, y_a2, y_env = sy
     right = cols[-1][0].act.right
@@ -649,23 +704,29 @@ def detector():
     xt = um(x_v1 + 0.8)                          # its TopVia1
     d.box(M1, right, y_v1 - 0.08, x_v1 + 0.145, y_v1 + 0.08)
     top_via(d, xt, y_v1, x_v1, 1)
-    cc2 = mim(d, C_C, xt - 2.2 - C_C, yb - 0.3)  # XCC2: RFIN / A2 (TopMetal1 1.64 clear of V1's pad)
-    cc1 = mim(d, C_C, cc2.left - 1.5 - C_C, yb - 0.3)   # XCC1: RFIN / A1
+    # XCC2: RFIN / A2, its top plate 1.7 clear of V1's TopMetal1 pad (1.64 the least); XCC1: RFIN / A1, the
+    # two Metal5 bottom plates 0.3 apart
+    cc2 = Cap(d, C_C)
+    cc2.place(um(xt - 0.82 - 1.7 + cc2.inset - C_C), yb - 0.3)
+    cc1 = mim(d, C_C, um(cc2.metal5.left - 0.3 - cc2.margin - C_C), yb - 0.3)
     # A1's and A2's plates down onto a gate pad of A1 (XD2, column 2) and of A2 (XD4, column 5)
     for col, k in ((cols[1], 1), (cols[4], 3)):
         pad = col[k].pad
         d.stack(um(pad.center().x), um(pad.bottom + 0.335), 1, 5)
-    ch = mim(d, C_H, xt + 1.2, yb - 1.5)         # XCH1: V1 / VSSA, its plate reaching V1's pad
+    ch = Cap(d, C_H)                             # XCH1: V1 / VSSA, its plate reaching V1's pad and its
+    ch.place(um(xt + 0.31 + 0.29 + ch.margin), yb - 1.5)   # bottom plate 0.29 clear of V1's Metal5 island
     d.box(TM1, xt, y_v1 - 0.82, ch.left + 1.0, y_v1 + 0.82)
-    # ---- XCTUNE (RFIN / VSSA), its top plate down to the limiter's RFIN strip by a TopMetal1 tab
-    ct = mim(d, C_TUNE, ch.right + 1.1, um(y_rf + 1.13))
+    # XCTUNE (RFIN / VSSA), its top plate down to the limiter's RFIN strip by a TopMetal1 tab
+    # its top plate 1.76 clear of XCH1's (1.64 the least), its bottom plate 0.22 clear of RFIN's Metal5 island
+    ct = Cap(d, C_TUNE)
+    ct.place(um(ch.plate.right + 1.76 - ct.inset), um(y_rf + 0.31 + 0.22 + ct.margin))
     x_tv = ct.left + 7.0
     top_via(d, x_tv, y_rf, x_tv + 0.8, 1)
     d.box(TM1, x_tv - 0.82, y_rf, x_tv + 0.82, ct.bottom + 1.0)
     # RFIN's plates joined over XCH1 (1.64 clear of its plate) and between XCC1 and XCC2
-    d.box(TM1, cc1.left + 1.0, cc1.top - 0.32 - 1.7, ct.left + 1.0, cc1.top - 0.32)
+    d.box(TM1, cc1.left + 1.0, cc1.plate.top - 1.7, ct.left + 1.0, cc1.plate.top)
 
-    # ---- the ring and the strip over the limiter; XCTUNE's and XCH1's bottom plates (Metal5) to that strip
+    # the ring and the strip over the limiter; XCTUNE's and XCH1's bottom plates (Metal5) to that strip
     x_rw = um(max(ct.right + 0.3, ml1.act.right + 0.48 + 0.8))
     y_top = um(ct.top + 0.3)
     for y in (y_ring, y_div, y_top):
@@ -683,7 +744,7 @@ def detector():
     d.box(M1, x_rl, ml2.d.bottom, ml2.act.left + 0.1, ml2.d.top)
     d.line("VSSA", M1, y_ring + 0.18, x_rl, x_rl + 0.3)
 
-    # ---- VTOP and ENV leave the chain's left end on Metal2, over the ring wall and the replica's strips:
+    # VTOP and ENV leave the chain's left end on Metal2, over the ring wall and the replica's strips:
     # VTOP joins the replica's bottom strip; VREF comes up from the replica's top strip, over ENV's line and
     # a free track beside it
     first = cols[0][0]
@@ -697,7 +758,7 @@ def detector():
     d.via(1, rx, y_vref)
     d.line("VREF", M2, y_vref, x0, rx + 0.25)
 
-    # ---- NMOS rows over the ring: the VREF mirror and ENV sink under one poly band, whose lower tap is the
+    # NMOS rows over the ring: the VREF mirror and ENV sink under one poly band, whose lower tap is the
     # ring's top wall; left of it, level with its top, the EN, clamp and booster-comparator devices in a short
     # row of their own, so that their stubs to the tracks stay short. BG feeds the BG -> H inverter, whose
     # gain multiplies any BG-H capacitance, and MPJ's 25 nA charges it at start-up: with 13 fF of wiring (a
@@ -716,17 +777,19 @@ def detector():
             "B": Unit("XMNB", "nmos", W_J, L_J, "VSSA", "VREF", "BG"),
             "D": Unit("dummy", "nmos", W_J, L_J, "VSSA", "VSSA", "VSSA", tie="both")}
     y0n = um(y_top + TAP_H + TAP_GAP)
-    act_top_n = um(y0n + L_J + 0.68)
+    j_h, j_g, _ = mos_frame(d, "nmos", W_J, L_J)   # the PCell's Activ height and gate middle (L + 0.68, L / 2 + 0.34)
+    act_top_n = um(y0n + j_h)
     tap_hi_n = um(act_top_n + 0.6 + TRACK * len(above_n) + 0.1)
-    y_logic = um(act_top_n - max(u.l for u in N_LOGIC) - 0.68)
+    # the tallest Activ level with the band's: XMBC's (0.15 um wide, its PCell's Activ is L + 0.74)
+    y_logic = um(act_top_n - max(mos_frame(d, u.model, u.w, u.l)[0] for u in N_LOGIC))
     n_logic, l_end, _, _ = mos_row(d, N_LOGIC, x0, y_logic, "VSSA", {}, above_n, ["VREF"],
                                    act_top=act_top_n, tap_hi=tap_hi_n, local=("BG",))
     n_band, n_end, tap_hi, _ = mos_row(d, [sink[ch] for ch in "DBBSSSRSSSD"], l_end + 1.0, y0n, "VSSA",
-                                       {"VREF": um(y0n + 0.34 + L_J / 2)}, above_n, [], tap_below="given",
+                                       {"VREF": um(y0n + j_g)}, above_n, [], tap_below="given",
                                        shared="VREF", act_top=act_top_n, tap_hi=tap_hi_n, tap_left=l_end + 0.3,
                                        local=("BG",))
     assert n_band[0].act.left > x_rl              # the band's sources reach the ring's top wall
-    # ---- PMOS rows in one n-well: the IB mirror under one poly band; the EN and booster devices level with it
+    # PMOS rows in one n-well: the IB mirror under one poly band; the EN and booster devices level with it
     P_LOGIC = [Unit("XMIP", "pmos", 0.5, 0.13, "VDDA", "EN", "ENB"),
                Unit("XMPOFF", "pmos", 0.5, 0.13, "VDDA", "EN", "IB"),
                Unit("XBIP", "pmos", 0.3, 1.0, "VDDA", "BG", "H"),
@@ -739,13 +802,14 @@ def detector():
     well_lo = um(tap_hi + TAP_H + 1.0)
     y0p = um(well_lo + 0.4 + TAP_H + TAP_GAP)
     above_p = ["VTOP", "IB", None, "BG", None, "ENB", "H", "EN"]
-    act_top_p = um(y0p + L_T + 0.68)
+    t_h, t_g, _ = mos_frame(d, "pmos", W_T, L_T)
+    act_top_p = um(y0p + t_h)
     tap_hi_p = um(act_top_p + 0.6 + TRACK * len(above_p) + 0.1)
-    y_logic = um(act_top_p - max(u.l for u in P_LOGIC) - 0.68)
+    y_logic = um(act_top_p - max(mos_frame(d, u.model, u.w, u.l)[0] for u in P_LOGIC))
     p_logic, l_end, _, _ = mos_row(d, P_LOGIC, x0, y_logic, "VDDA", {}, above_p,
                                    act_top=act_top_p, tap_hi=tap_hi_p, local=("BG",))
     p_band, p_end, tap_hi, _ = mos_row(d, [mirror[ch] for ch in "DJTTTTPTTTTD"], l_end + 1.0, y0p, "VDDA",
-                                       {"IB": um(y0p + 0.34 + L_T / 2)}, above_p, shared="IB",
+                                       {"IB": um(y0p + t_g)}, above_p, shared="IB",
                                        act_top=act_top_p, tap_hi=tap_hi_p, tap_left=l_end + 0.3, local=("BG",))
     nwell(d, x0 - 0.7, well_lo, p_end + 0.7, tap_hi + TAP_H + 0.4)
     # BG: from XMBC's drain to the second XMNB over the NMOS rows, from XBIP's gate to XMPJ over the PMOS
@@ -761,12 +825,13 @@ def detector():
     d.via(2, x_pj, y_bg_p)
     d.vwire(M3, x_pj, y_bg_n - 0.145, y_bg_p + 0.145)
 
-    # ---- XCTOP (VTOP / VSSA) right of the rows, over XCTUNE: its top plate to VTOP's track (carried on from
-    # the PMOS rows), its bottom plate on XCTUNE's Metal5 (TopMetal1 plates 1.64 apart)
+    # XCTOP (VTOP / VSSA) right of the rows, over XCTUNE: its top plate to VTOP's track (carried on from
+    # the PMOS rows), its bottom plate on XCTUNE's Metal5 (TopMetal1 plates 1.74 apart)
     y_vt = um(act_top_p + 0.6)
     x_c = um(max(n_end, p_end) + 3.5)
-    cp = mim(d, C_TOP, x_c, um(ct.top + 1.4))     # plates 0.18 and 0.16 inside their MIM: 1.64 apart
-    d.box(M5, max(cp.left, ct.left) - 0.6, ct.top, min(cp.right, ct.right) + 0.6, cp.bottom)   # bottom plates joined
+    cp = Cap(d, C_TOP)                           # its top plate 1.74 over XCTUNE's (1.64 the least)
+    cp.place(x_c, um(ct.plate.top + 1.74 - cp.inset))
+    d.box(M5, max(cp.metal5.left, ct.metal5.left), ct.top, min(cp.metal5.right, ct.metal5.right), cp.bottom)   # bottom plates joined
     top_via(d, x_c - 1.2, y_vt, x_c - 2.0, 2)
     d.box(TM1, x_c - 1.2, y_vt - 0.82, x_c + 1.0, y_vt + 0.82)
     d.hwire(M2, x0, x_c - 2.0 + 0.25, y_vt)
