@@ -5,6 +5,8 @@
 #   make logic                build the logic for ngspice's d_cosim (Icarus)
 #   make layout               draw the core (layout/core.py, KLayout) into build/gds/
 #   make layout-png           the same, and the cells' pictures in doc/
+#   make extract              the drawn cells extracted by Magic (build/extracted/) and their parallel
+#                             fingers merged (build/merged/, the netlists the benches simulate)
 #   make sim BENCH=frame CORNER=ss_cold [AT=pin_dbm=-10]   one bench at one corner
 #   make blocks CORNER=tt     every block bench at one corner
 #   make -k -j4 restart-corners the restart bench at every corner (recorded, not in CI)
@@ -29,7 +31,7 @@ AT ?=
 VVP := build/logic/nunok_cosim.vvp
 RTL := rtl/nunok_logic.sv tb/nunok_cosim.sv
 
-.PHONY: all run logic layout layout-png test-scripts sim blocks restart-corners crossings test clean check-names flow flow-png datasheet
+.PHONY: all run logic layout layout-png extract test-scripts sim blocks restart-corners crossings test clean check-names flow flow-png datasheet
 
 all: run
 
@@ -47,7 +49,14 @@ layout:
 layout-png:
 	$(KLAYOUT_RUN) -r layout/core.py
 
-run: $(VVP) layout
+DRAWN := nunok_detector nunok_threshold nunok_preamp
+
+extract: layout
+	signoff extract layout/extract.toml $(DRAWN)
+	mkdir -p build/merged
+	set -e; for c in $(DRAWN); do python3 scripts/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; done
+
+run: $(VVP) extract
 	signoff sim $(CONFIG) frame_main --corner tt
 
 check-names:
@@ -56,10 +65,10 @@ check-names:
 	@if ! grep -qw -- "$(CORNER)" <<< "$(CORNERS)"; then \
 	  echo "make: unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2; fi
 
-sim: check-names $(VVP) layout
+sim: check-names $(VVP) extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
-blocks: $(VVP) layout
+blocks: $(VVP) extract
 	@if ! grep -qw -- "$(CORNER)" <<< "$(CORNERS)"; then \
 	  echo "make: unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2; fi
 	set -e; for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER); done
@@ -72,7 +81,7 @@ logged_sim = mkdir -p $(dir $(2)); signoff sim $(CONFIG) $(1) -j 1 --out $(2) > 
 # One target a corner, so `make -k -j4 restart-corners` runs the four at once (one core each).
 restart-corners: $(addprefix restart-,$(CORNERS))
 
-restart-%: $(VVP) layout
+restart-%: $(VVP) extract
 	$(call logged_sim,restart --corner $*,build/restart/$*)
 
 # Crossings of the corners: each block bench slow and cold (the ss_cold corner), and fast and hot at
@@ -85,7 +94,7 @@ CROSSINGS := $(foreach b,$(BLOCKS),crossing-$(b)-ss_cold crossing-$(b)-ff_1v08)
 
 crossings: $(CROSSINGS)
 
-crossing-%: $(VVP) layout
+crossing-%: $(VVP) extract
 	$(if $(CROSSING_$(word 2,$(subst -, ,$*))),,$(error unknown crossing '$*'; known: $(CROSSINGS)))
 	$(call logged_sim,$(word 1,$(subst -, ,$*)) $(CROSSING_$(word 2,$(subst -, ,$*))),build/crossings/$*)
 
@@ -109,7 +118,7 @@ datasheet: build/datasheet/frame/frame_wave.txt
 test-scripts:
 	python3 tests/test_scripts.py
 
-test: $(VVP) layout test-scripts
+test: $(VVP) extract test-scripts
 	bash scripts/signoff_all.sh
 
 clean:

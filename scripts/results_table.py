@@ -27,7 +27,8 @@ def main():
     head = (f"From `signoff run signoff/nunok.toml` on commit {commit}{' with uncommitted changes' if dirty else ''}, "
             f"{stamp:%Y-%m-%d %H:%M} UTC. 'Worst' is the figure nearest its limit over the corners and samples "
             f"named in 'Where'. 'On the schematic' is signoff's word for these runs: in them the detector, threshold "
-            f"and preamp are simulated as extracted from their layouts (Magic, capacitance only) and the bias and "
+            f"and preamp are simulated as extracted from their layouts (Magic, capacitance only, parallel fingers "
+            f"merged by scripts/merge_fingers.py) and the bias and "
             f"comparator as schematics. Rows read from the model (model., frames.) come from the behavioural model "
             f"with parameters fitted at that corner from such runs; the logic's and the flow's rows from Icarus and OpenROAD.")
     readme = pathlib.Path("README.md")
