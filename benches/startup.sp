@@ -9,6 +9,10 @@
 * B from the ramp's end: the last time any IB_* is outside +-5 % of its final value), settle_en_us,
 * settle_ramp_us, env_settle_us (A: ENV within 5 mV of its final rest), the final IB_* of A in nA, each
 * block's final current in nA, and the start-up current of B once settled.
+* KLU, ngspice's other sparse solver: a quiet run took the same time points as with the default
+* solver, and a tt frame gave the same ENV step, marks and WAKE time (to 1e-6), in 10-20 % less CPU
+* time; no .noise runs here (KLU breaks it)
+.option klu
 .include ../cells/nunok_afe.spice
 .include include/board.spice
 * Gear integration for this bench: it reads branch currents point by point, and under the

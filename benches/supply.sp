@@ -3,6 +3,10 @@
 * logic's timing, CMP loaded by a kit buffer. EN rises at 1 us and falls at 20 us. Currents are
 * averages of VDDA's current over the transient (a failed operating point would leave latches
 * undefined): listen_ua over 10-20 us, off_na over 30-40 us.
+* KLU, ngspice's other sparse solver: a quiet run took the same time points as with the default
+* solver, and a tt frame gave the same ENV step, marks and WAKE time (to 1e-6), in 10-20 % less CPU
+* time; no .noise runs here (KLU breaks it)
+.option klu
 .include ../cells/nunok_afe.spice
 .include include/board.spice
 .param ten=1u tenoff=20u

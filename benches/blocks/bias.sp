@@ -1,5 +1,29 @@
-* nunok_bias block bench: IB_* loaded by diode PMOS (as the blocks mirror them), EN rising, supply ramps
+* nunok_bias block bench: IB_* loaded by the real blocks that take them, EN rising, supply ramps
+* Each copy of the bias feeds the core's four blocks as cells/nunok_afe.spice joins them, through an
+* ammeter on each line: IB_DET the detector (its input diode XMP0, PMOS 1u/2u, and the gates of its
+* mirrors, 8 + 1 units), IB_THR the threshold (a direct sink at SIG, fed through R_s, rhigh ~370 kOhm,
+* from ENV, the detector's output at rest: no carrier, RFIN grounded, as the board's inductor
+* holds it at DC; with the board's ESD diodes on the ramping supplies the operating point at 0 V
+* failed), IB_PRE the preamp (diode
+* PMOS 2u/2u, tail of 12 units and reference copy on its gate), IB_CMP the comparator (diode PMOS
+* 2u/2u, two tails of 3 units and the hysteresis source on its gate). The preamp sits on SIG and THR
+* and drives the comparator, whose OUT drives one kit buffer. SETTLE low.
+* Prints ib_det_na, ib_thr_na, ib_pre_na, ib_cmp_na (copy A, EN high, 13-14 us); idd_na (the bias's
+* VDDA current alone), idd_all_na (idd_na plus the four outputs); off_na (the bias's VDDA with EN
+* low, 26-30 us), off_all_na (off_na plus the four blocks' supply with EN low); settle_en_us (after
+* EN rises, the last time any IB_* is outside +-5 % of its final value), settle_ramp_b_us and
+* settle_ramp_c_us (the same after the ramp's end, copies B and C), settle_ramp_us (the worse),
+* settle_ramp_from_start_us (from the ramp's start); startup_na, startup_ramp_na (the start-up
+* devices' current once running); ib_det_ramp_b_na, ib_det_ramp_c_na (IB_DET after each ramp).
+* KLU, ngspice's other sparse solver: a quiet run took the same time points as with the default
+* solver, and a tt frame gave the same ENV step, marks and WAKE time (to 1e-6), in 10-20 % less CPU
+* time; no .noise runs here (KLU breaks it)
+.option klu
 .include ../../cells/nunok_bias.spice
+.include ../../cells/nunok_detector.spice
+.include ../../cells/nunok_threshold.spice
+.include ../../cells/nunok_preamp.spice
+.include ../../cells/nunok_comparator.spice
 * Gear integration for this bench: it reads branch currents point by point, and under the
 * trapezoidal rule of [spice] a capacitor's current can ring from step to step while its voltage
 * stays put (a bias line at ff_hot, 1.08 V read 28-40 nA about its true 34 nA with every node at
@@ -8,68 +32,52 @@
 
 .param tr=5n
 
-* ---- copy A: full supply, EN low 0-2 us, high 2-14 us, low again to 30 us ----
+* copy A: full supply, EN low 0-2 us, high 2-14 us, low again to 30 us; the bias alone on VDDA
+* (idd_na), the blocks on their own supply vddla
 VDDA vdda 0 {vdd}
 VDDLA vddla 0 {vdd}
 VENA ena_s 0 PWL(0 0 2u 0 {2u+tr} {vdd} 14u {vdd} {14u+tr} 0)
 RENA ena_s ena 1k
 XBA vdda 0 ena iba1 iba2 iba3 iba4 nunok_bias
-* loads of IB_DET, IB_PRE, IB_CMP: the receiving blocks' diode PMOS (W/L 1/1, Vsg ~ 0.3 V at 25 nA) on their own supply pin,
-* so VDDA carries the bias block alone
-XLA1 lda1 lda1 vddla vddla sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* IB_THR as nunok_threshold uses it: a direct sink at SIG, fed from ENV's 0.2 V rest through 0.5 MOhm + R_s 0.4 MOhm
-VENVA enva 0 0.2
-RSIGA enva lda2 900k
-XLA3 lda3 lda3 vddla vddla sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XLA4 lda4 lda4 vddla vddla sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 VMA1 lda1 iba1 0
 VMA2 lda2 iba2 0
 VMA3 lda3 iba3 0
 VMA4 lda4 iba4 0
-* long inter-block wires
-CwA1 iba1 0 5f
-CwA2 iba2 0 5f
-CwA3 iba3 0 5f
-CwA4 iba4 0 5f
+XDA 0 enva lda1 vddla 0 ena nunok_detector
+XTA enva siga thra lda2 0 ena vddla 0 nunok_threshold
+XPA siga thra opa ona lda3 vddla 0 nunok_preamp
+XCA opa ona cmpa lda4 ena vddla 0 nunok_comparator
+XOA cmpba cmpa vddla 0 sg13g2_buf_1
 
-* ---- copy B: 10 us supply ramp 0 -> vdd from 1 us to 11 us, EN held at the full level ----
+* copy B: 10 us supply ramp 0 -> vdd from 1 us to 11 us, EN held at the full level; bias and blocks
+* on the ramp
 VDDB vddb 0 PWL(0 0 1u 0 11u {vdd})
 VENB enb_s 0 {vdd}
 RENB enb_s enb 1k
 XBB vddb 0 enb ibb1 ibb2 ibb3 ibb4 nunok_bias
-XLB1 ldb1 ldb1 vddb vddb sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* IB_THR as nunok_threshold uses it: a direct sink at SIG, fed from ENV's 0.2 V rest through 0.5 MOhm + R_s 0.4 MOhm
-VENVB envb 0 0.2
-RSIGB envb ldb2 900k
-XLB3 ldb3 ldb3 vddb vddb sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XLB4 ldb4 ldb4 vddb vddb sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 VMB1 ldb1 ibb1 0
 VMB2 ldb2 ibb2 0
 VMB3 ldb3 ibb3 0
 VMB4 ldb4 ibb4 0
-CwB1 ibb1 0 5f
-CwB2 ibb2 0 5f
-CwB3 ibb3 0 5f
-CwB4 ibb4 0 5f
+XDB 0 envb ldb1 vddb 0 enb nunok_detector
+XTB envb sigb thrb ldb2 0 enb vddb 0 nunok_threshold
+XPB sigb thrb opb onb ldb3 vddb 0 nunok_preamp
+XCB opb onb cmpb ldb4 enb vddb 0 nunok_comparator
+XOB cmpbb cmpb vddb 0 sg13g2_buf_1
 
-* ---- copy C: the same ramp with EN ramping with the supply (EN strapped high in the same domain) ----
+* copy C: the same ramp with EN ramping with the supply (EN strapped high in the same domain)
 VDDC vddc 0 PWL(0 0 1u 0 11u {vdd})
 RENC vddc enc 1k
 XBC vddc 0 enc ibc1 ibc2 ibc3 ibc4 nunok_bias
-XLC1 ldc1 ldc1 vddc vddc sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* IB_THR as nunok_threshold uses it: a direct sink at SIG, fed from ENV's 0.2 V rest through 0.5 MOhm + R_s 0.4 MOhm
-VENVC envc 0 0.2
-RSIGC envc ldc2 900k
-XLC3 ldc3 ldc3 vddc vddc sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XLC4 ldc4 ldc4 vddc vddc sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 VMC1 ldc1 ibc1 0
 VMC2 ldc2 ibc2 0
 VMC3 ldc3 ibc3 0
 VMC4 ldc4 ibc4 0
-CwC1 ibc1 0 5f
-CwC2 ibc2 0 5f
-CwC3 ibc3 0 5f
-CwC4 ibc4 0 5f
+XDC 0 envc ldc1 vddc 0 enc nunok_detector
+XTC envc sigc thrc ldc2 0 enc vddc 0 nunok_threshold
+XPC sigc thrc opc onc ldc3 vddc 0 nunok_preamp
+XCC opc onc cmpc ldc4 enc vddc 0 nunok_comparator
+XOC cmpbc cmpc vddc 0 sg13g2_buf_1
 
 .control
 save time i(VDDA) i(VDDLA) i(VMA1) i(VMA2) i(VMA3) i(VMA4) i(VMB1) i(VMB2) i(VMB3) i(VMB4) i(VMC1) i(VMC2) i(VMC3) i(VMC4) i(VDDB) i(VDDC)
