@@ -21,7 +21,7 @@ module nunok_afe_model (
 );
   localparam real DT_NS = 10.0;  // model step: below a tenth of the shortest mark (667 ns)
 
-  // ---------------------------------------------------------------- parameters (typical corner)
+  // parameters (typical corner)
   // Input network: RFIN's amplitude A = G * EMF, compressed by the limiter above A_LIM:
   //   A = G E / (1 + (G E / A_LIM)^N_LIM)^(1 / N_LIM),  E = sqrt(8 * 50 ohm * P) (peak EMF).
   real g_in      = 6.761;    // V/V, loaded Q of the matched input at -40 and -35 dBm
@@ -70,7 +70,7 @@ module nunok_afe_model (
   integer noise_on = 1;
   longint unsigned rng = 64'd1;
 
-  // ---------------------------------------------------------------- state (volts, ns)
+  // state (volts, ns)
   real env_v, thr_v, sig_v;     // readable by benches (hierarchical names), never ports
   real bias;                    // 0..1, the bias's start-up
   real t_en;                    // time since EN rose
@@ -132,7 +132,7 @@ module nunok_afe_model (
     return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
   endfunction
 
-  // ---------------------------------------------------------------- parameter file
+  // parameter file
   task automatic read_params();
     string fname, name;
     integer fd, n;
@@ -183,7 +183,7 @@ module nunok_afe_model (
     else $fatal(1, "nunok_afe_model: unknown parameter %s", name);
   endtask
 
-  // ---------------------------------------------------------------- the step
+  // the step
   real env_target, dv_tail, dv_slew, od, trip;
   initial begin
     env_v = 0.0; thr_v = 0.0; sig_v = 0.0; bias = 0.0; t_en = 0.0; t_on = 0.0;

@@ -70,7 +70,7 @@ module logic_tb;
 
   always #(TCLK / 2.0) clk = ~clk;
 
-  // ------------------------------------------------------------------ random numbers (xorshift32)
+  // random numbers (xorshift32)
   bit [31:0] rs;
   function automatic bit [31:0] rnd();
     rs = rs ^ (rs << 13);
@@ -92,7 +92,7 @@ module logic_tb;
     return BIT_NS / (1.0 + r);
   endfunction
 
-  // ------------------------------------------------------------------ checks
+  // checks
   integer failures = 0, checks = 0, sessions = 0, frames = 0;
   string sc;  // the session's name, for the failure lines
   task automatic check(input bit ok, input string what);
@@ -103,7 +103,7 @@ module logic_tb;
     end
   endtask
 
-  // ------------------------------------------------------------------ monitors (reset each session)
+  // monitors (reset each session)
   integer n_strobe, n_xz, n_wake_rise, n_wake_drop, n_cmpo_bad, n_cmpo_settle, n_cmpo_listen;
   integer n_testlow, n_async, edges_en, settle_edge, edge_no;
   realtime t_pos = 0.0, t_wake = 0.0, t_settle_up = 0.0, t_en = 0.0;
@@ -156,7 +156,7 @@ module logic_tb;
     n_strobe_rise = n_strobe_rise + 1;
   end
 
-  // ------------------------------------------------------------------ streams and expectations
+  // streams and expectations
   // A stream: up to 32 bits, s[n-1] sent first.
   function automatic bit sbit(input logic [31:0] s, input int n, input int k);  // k-th bit sent
     return s[n - 1 - k];
@@ -193,7 +193,7 @@ module logic_tb;
     return r;
   endfunction
 
-  // ------------------------------------------------------------------ stimulus
+  // stimulus
   // Play a stream on the carrier (or on CMP when direct): each bit a mark of 1/3 or 2/3 of the
   // bit, plus dist_ns, at its start.
   task automatic play(input logic [31:0] s, input int n, input real bit_ns, input real dist_ns);
@@ -316,7 +316,7 @@ module logic_tb;
     return 8'(rnd());
   endfunction
 
-  // ------------------------------------------------------------------ session kinds
+  // session kinds
   task automatic single_frames(input int count);
     logic [7:0] fa;
     int kind, p;
@@ -575,7 +575,7 @@ module logic_tb;
     end
   endtask
 
-  // ------------------------------------------------------------------ limits: exact cycle counts
+  // limits: exact cycle counts
   // Marks of w[k] cycles, rise-to-rise period p[k] cycles (the k-th bit sent), CMP moved on the
   // clock's falling edge, so the synchroniser sees exactly those counts. A glitch of gw cycles
   // starts gat cycles after the rise of mark gk (none when gw is 0).
@@ -682,7 +682,7 @@ module logic_tb;
     test = 1'b0;
   endtask
 
-  // ------------------------------------------------------------------ main
+  // main
   // A bench that hangs fails: the whole run is about 10 ms of simulated time.
   initial begin
     #100_000_000;

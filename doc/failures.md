@@ -303,8 +303,8 @@ Each entry: what failed, the cause, the fix. Newest last.
 - What: with +model_params, the model in Icarus kept its defaults (env_error_pct 99.8 % in the first
   `model` run at tt), while Verilator read the file right.
 - Cause: Icarus 13 matches a `case` on a string against its first item whatever the string; only a
-  'VVP ERROR: %cmp/u operand width mismatch' line on stderr told of it. Found by the tester's helper
-  run.
+  'VVP ERROR: %cmp/u operand width mismatch' line on stderr told of it, in a run of the tester's
+  routine.
 - Fix: an if chain of string compares (model/nunok_afe_model.sv, set_param); an unknown name ends the
   run with $fatal. A power code unknown while EN is high also ends the run (it had frozen the step at
   the 0 dBm one).
@@ -348,3 +348,38 @@ Each entry: what failed, the cause, the fix. Newest last.
 - Fix: 0.48/0.42 um tracks on Metal1 to Metal5 and a 0.3 layer adjustment (global routing 11 s, the
   flow about 100 s wall, 150 s CPU); the pattern takes the period, and the count is checked against
   the route stage's metrics file.
+
+## Bias: the K = 8 device was one 8 um finger, a ratio of 15.5
+- What: a design review found the beta multiplier's K-side devices (XM2, XMC2) drawn as single
+  8 um fingers while every other ratio is built of unit fingers. An operating-point deck at tt
+  (Vgs 0.2 V, Vds 0.3 V) read one 8u/4u finger at 15.5x the current of the 1u/4u unit, and eight
+  unit fingers (ng=8) at 8.0x: the kit's lv NMOS is weaker per um at 1 um width.
+- Cause: the core's ratio was set by the narrow-width effect, not by K: I R_b = U_t ln K held with
+  K about 15.5, and the current followed the effect's corner spread on top of R_b's.
+- Fix: XM2 and XMC2 of eight unit fingers (ng=8); the current then fell to 17.7 nA at tt (bias block
+  bench), and R_b went from l=1045u to 748u for 25.0 nA at tt (IB_DET 24.997 nA, settling 1.64 us
+  after EN). The fault tests/faults/bias_ithr_width_slip.patch (an 8 um single finger) now mirrors
+  about 15x, not 8x.
+
+## Layout: the preamp's matched halves mirrored finger for finger
+- What: a design review found XMN4, XMP2 and XMN2 drawn mirrored against XMN3, XMP1 and XMN1 in every
+  finger (Magic's extraction: XMN3 21 fingers with the source on the bottom strip, XMN4 21 with it
+  on the top), so a source-drain asymmetry of the process becomes an offset, which the kit's PSP
+  model (symmetric) and any extraction would not show.
+- Fix: every finger of both halves with its source on the bottom strip (21/21, 2/2, 1/1 in Magic's
+  extraction), the outputs' Metal2 lines over the top strips, INP's gate line beside OUTP. The
+  outputs couple more (4.5 fF between them, 1.7 before), so the -3 dB frequency fell from 1.881 to
+  1.843 MHz at tt (preamp block bench, extracted); the gain is unchanged (17.6 dB at tt, 14.4 dB at
+  ff_hot).
+- Also found there: the script typed a MOS's active length as L + 0.68 um, which is 0.06 um short
+  for a 0.15 um wide device (XMBC in the detector); it now reads every offset it uses (MOS
+  frames, MIM plates) from the PCell it placed.
+
+## Quiet bench: a comparator stuck high read 0 edges
+- What: a design review found that scripts/count_edges.py counted only CMP's edges after SETTLE
+  falls, so a comparator high from before SETTLE's fall to the run's end read 0 edges and passed,
+  and the run ended 5 us after SETTLE fell, under one time constant of THR's high-pass.
+- Fix: CMP high when SETTLE falls, and CMP high at the run's end, each count one in the figure
+  edges; the run starts from a supply ramp with EN low and listens 18.75 us after SETTLE falls
+  (three of the plan's longest tau, 6 us); a run listening less fails. The scripts' tests hold a
+  stuck-high CMP and a late rise that stays high (tests/test_scripts.py).
