@@ -25,9 +25,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from model_char import parse_figures  # noqa: E402  (scripts/, the folder of this script)
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 POWERS = [-40, -35, -30, -25, -20, -10]
-NUM = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def fail(msg):
@@ -38,12 +39,8 @@ def fail(msg):
 def figures(path):
     if not os.path.isfile(path):
         fail(f"missing {path}")
-    out = {}
-    for line in open(path, errors="replace"):
-        m = NUM.match(line.strip())
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    with open(path, errors="replace") as f:
+        return parse_figures(f)
 
 
 def tag(p):

@@ -11,9 +11,12 @@ SIGNOFF_DIR; writes the parameters there (model_params.txt), never into the tree
 
 Characterisation (ngspice, one run after another, one thread each):
   benches/model/detector_law.sp   the detector in its surroundings at FIT_POWERS and, apart, at
-                                  -30 dBm (CHECK_POWER), the run the fit never sees
-  benches/blocks/comparator.sp    the preamp and comparator: trips and delays at 3 and 30 mV
+                                  -30 dBm (CHECK_POWER), the run the fit never sees; each power
+                                  its own start-up and mark, KLU (set in the deck)
+  benches/blocks/comparator.sp    the preamp and comparator fed by nunok_bias: trips and delays at
+                                  3 and 30 mV (the block bench as it is, with `.options klu` added)
   benches/model/noise.sp          .noise of the listening chain, referred to the preamp's input
+                                  (Sparse: KLU breaks .noise)
 Fits (numpy), each a law of the model (model/nunok_afe_model.sv):
   input network  A = G E / (1 + (G E / A_lim)^n)^(1/n)          G from -40 and -35 dBm
   detector       S = S_lin / (1 + (S_lin / S_max)^m)^(1/m),  S_lin = k vt ln I0(A / vt)
@@ -27,6 +30,9 @@ Then the model in Icarus: tb/model_tb.sv measures ENV's step at every power as t
 (ENV's mean over the mark's last 100 ns less its mean at rest), and for `model` tb/model_frame_tb.sv
 runs the transistor frame bench's four cases (own, one bit off, all ones at -30 dBm, own at -10 dBm)
 and tb/tester.sv the tester's routine; for `frames`, scripts/frames_run.sh runs the random frames (Verilator).
+
+Every `name = number` line of ngspice and of the testbenches is read by parse_figures (which
+scripts/datasheet.py imports too).
 
 Prints `name = number` lines: the characterisation's figures (tr_*), the parameters (par_*), the
 model's steps (model_step_mv_*), env_error_pct (|model - transistors| / transistors at -30 dBm,
@@ -65,11 +71,14 @@ def tag(p):
     return f"m{-p}" if p < 0 else f"p{p}"
 
 
-def deck_text(src, header, netlist, pre_control=""):
-    """The bench deck with signoff's header and netlist, its own cell includes dropped and its
-    relative includes made absolute (they count from the deck's folder)."""
+def deck_text(src, header, netlist, pre_control="", options=""):
+    """The bench deck with signoff's header and netlist (and `.options OPTIONS` when given), its own
+    cell includes dropped and its relative includes made absolute (they count from the deck's
+    folder)."""
     lines = open(src).read().splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
+    if options:
+        out.append(f".options {options}")
     if pre_control:
         out += [".control", pre_control, ".endc"]
     here = os.path.dirname(os.path.abspath(src))
@@ -84,20 +93,28 @@ def deck_text(src, header, netlist, pre_control=""):
     return "\n".join(out) + "\n"
 
 
-def run_ngspice(name, src, workdir, header, netlist, pre_control="", need=()):
+def parse_figures(lines):
+    """The `name = number` lines among lines (a simulator's or a testbench's output) as
+    {name: float}; a later line of the same name wins. Other lines are skipped."""
+    figs = {}
+    for line in lines:
+        m = NUM.match(line.strip())
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return figs
+
+
+def run_ngspice(name, src, workdir, header, netlist, pre_control="", need=(), options=""):
     deck = os.path.join(workdir, f"{name}.sp")
     log = os.path.join(workdir, f"{name}.log")
     with open(deck, "w") as f:
-        f.write(deck_text(src, header, netlist, pre_control))
+        f.write(deck_text(src, header, netlist, pre_control, options))
     with open(log, "w") as f:
         rc = subprocess.call(["ngspice", "-b", deck], stdout=f, stderr=subprocess.STDOUT, cwd=workdir)
     if rc != 0:
         fail(f"ngspice failed on {src} (exit {rc}); see {log}")
-    figs = {}
-    for line in open(log, errors="replace"):
-        m = NUM.match(line.strip())
-        if m:
-            figs[m.group(1)] = float(m.group(2))
+    with open(log, errors="replace") as f:
+        figs = parse_figures(f)
     missing = [n for n in need if n not in figs]
     if missing:
         fail(f"{src}: no figure {', '.join(missing)} in {log}")
@@ -108,17 +125,18 @@ def emf_mv(p_dbm):
     return 1000.0 * math.sqrt(8 * 50 * 10 ** (p_dbm / 10) * 1e-3)
 
 
+K_SQUARED = np.arange(1, 60, dtype=float) ** 2   # the series' k^2, k = 1..59
+
+
 def ln_i0(x):
     x = np.asarray(x, float)
     out = np.empty_like(x)
     small = x < 15
     xs = x[small]
-    term = np.ones_like(xs)
-    total = np.ones_like(xs)
-    for k in range(1, 60):
-        term = term * (xs / 2) ** 2 / k ** 2
-        total = total + term
-    out[small] = np.log(total)
+    # the series 1 + sum over k of ((x/2)^2)^k / (k!)^2 to k = 59, every term at once (with a loop
+    # over k the tt fit took 45 s; with this 9 s, the same parameters)
+    terms = np.cumprod((xs[:, None] / 2) ** 2 / K_SQUARED, axis=1)
+    out[small] = np.log(1.0 + terms.sum(axis=1))
     xl = x[~small]
     out[~small] = xl - 0.5 * np.log(2 * np.pi * xl) + np.log1p(1 / (8 * xl) + 9 / (128 * xl ** 2))
     return out
@@ -163,14 +181,26 @@ def nelder_mead(f, x0, steps, iters=600):
 
 
 def fall_times(s_mv, sr, tau, dt=1.0):
-    """50 % and 90 % times (ns) of the model's fall law from a step s_mv: slew sr (mV/ns), tail tau."""
-    x, t, t50 = s_mv, 0.0, None
-    while x > 0.1 * s_mv and t < 20000:
-        x -= min(x * (1 - math.exp(-dt / tau)), sr * dt)
-        t += dt
-        if t50 is None and x <= 0.5 * s_mv:
-            t50 = t
-    return t50, t
+    """50 % and 90 % times (ns) of the model's fall law from a step s_mv: slew sr (mV/ns), tail tau.
+
+    The law in steps of dt: x -= min(x (1 - exp(-dt / tau)), sr dt), that is a slew of sr dt a step
+    while x > x_c = sr dt / (1 - exp(-dt / tau)), then x *= exp(-dt / tau). The time to reach a
+    level y is the first whole step at or below it, counted in closed form rather than by iterating
+    the law (the same count, but that a level met exactly may land a step either side by
+    rounding); the 90 % time stops at 20000 ns as the iteration did."""
+    a = 1.0 - math.exp(-dt / tau)
+    x_c = sr * dt / a
+    n_slew = max(0, math.ceil((s_mv - x_c) / (sr * dt))) if s_mv > x_c else 0
+    x_1 = s_mv - n_slew * sr * dt   # where the tail starts
+
+    def steps_to(y):
+        if y >= x_1:
+            return max(0, math.ceil((s_mv - y) / (sr * dt)))
+        return n_slew + max(1, math.ceil(math.log(y / x_1) / math.log(1.0 - a) - 1e-12))
+
+    n90 = min(steps_to(0.1 * s_mv), math.ceil(20000 / dt))
+    n50 = steps_to(0.5 * s_mv)
+    return (n50 * dt if n50 <= n90 else None), n90 * dt
 
 
 def fit(law, comp, noise):
@@ -273,7 +303,8 @@ def main():
     law = run_ngspice("detector_law", "benches/model/detector_law.sp", workdir, header, netlist,
                       "set powers = ( " + " ".join(tag(p) for p in powers) + " )",
                       need + ["vfix_mv", "on50_us", "on90_us"])
-    comp = run_ngspice("comparator", "benches/blocks/comparator.sp", workdir, header, netlist,
+    # the block bench as it is, solved by KLU (no .noise in it; the same equations as Sparse)
+    comp = run_ngspice("comparator", "benches/blocks/comparator.sp", workdir, header, netlist, options="klu",
                        need=["trip_up_mv", "trip_dn_mv", "delay_rise_ns", "delay_fall_ns",
                              "delay30_rise_ns", "delay30_fall_ns"])
     noise = run_ngspice("noise", "benches/model/noise.sp", workdir, header, netlist,
@@ -301,11 +332,9 @@ def main():
                          capture_output=True, text=True)
     if out.returncode != 0:
         fail(f"model_tb failed: {out.stdout}{out.stderr}")
-    model = {}
+    model = parse_figures(out.stdout.splitlines())
     for line in out.stdout.splitlines():
-        m = NUM.match(line.strip())
-        if m:
-            model[m.group(1)] = float(m.group(2))
+        if NUM.match(line.strip()):
             print(line.strip())
     key = f"model_step_mv_{tag(CHECK_POWER)}"
     if key not in model:
@@ -325,11 +354,11 @@ def main():
                            ("own_m10", ["+addr=165", "+pin_dbm=-10"])):
             out = subprocess.run(["vvp", "-n", vvp, f"+model_params={params}"] + args,
                                  capture_output=True, text=True)
-            got = {m.group(1): m.group(2) for m in (NUM.match(l.strip()) for l in out.stdout.splitlines()) if m}
+            got = parse_figures(out.stdout.splitlines())
             if out.returncode != 0 or "wake" not in got or "wake_us" not in got:
                 fail(f"model_frame_tb {name} failed: {out.stdout}{out.stderr}")
-            print(f"model_wake_{name} = {got['wake']}")
-            print(f"model_wake_us_{name} = {got['wake_us']}")
+            print(f"model_wake_{name} = {got['wake']:.10g}")
+            print(f"model_wake_us_{name} = {got['wake_us']:.10g}")
         vvp = os.path.join(workdir, "tester.vvp")
         subprocess.check_call(["iverilog", "-g2012", "-o", vvp, "model/nunok_afe_model.sv",
                                "rtl/nunok_logic.sv", "tb/tester.sv"])
@@ -337,7 +366,7 @@ def main():
         print(out.stdout)
         if out.returncode != 0:
             fail(f"tester failed: {out.stderr}")
-        got = {m.group(1) for m in (NUM.match(l.strip()) for l in out.stdout.splitlines()) if m}
+        got = parse_figures(out.stdout.splitlines())
         for name in ("tester_word_errors", "quiet_edges", "quiet_wakes"):
             if name not in got:
                 fail(f"tester printed no {name}")

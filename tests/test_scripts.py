@@ -1,4 +1,5 @@
-"""Tests of the measurement scripts scripts/count_edges.py and scripts/startup_post.py.
+"""Tests of the measurement scripts scripts/count_edges.py and scripts/startup_post.py, and of
+scripts/model_char.py's figure parse and fit arithmetic.
 
 Each script is run as the benches run it (a post script reading its waveform file in $SIGNOFF_DIR)
 on waveforms written here with known answers, and on files that must make it fail (missing,
@@ -61,7 +62,7 @@ def pulse(t, start, stop, level):
 
 def test_count_edges():
     vdd = 1.2
-    t = np.arange(0, 11e-6, 1e-9)
+    t = np.arange(0, 25e-6, 1e-9)
     en = np.where(t >= 1e-6, vdd, 0.0)
     settle = np.where(t < 6.25e-6, vdd, 0.0)
     # CMP: one full pulse while SETTLE is high, two after it falls, and one that reaches only half
@@ -75,6 +76,24 @@ def test_count_edges():
         check(f.get("edges") == 4, f"count_edges: 4 edges after SETTLE falls (read {f.get('edges')})")
         check(f.get("edges_from_en") == 6, f"count_edges: 6 edges from EN's rise (read {f.get('edges_from_en')})")
         check(abs(f.get("settle_fall_us", 0) - 6.25) < 0.01, "count_edges: SETTLE falls at 6.25 us")
+        check(f.get("cmp_high_at_settle") == 0 and f.get("cmp_high_at_end") == 0,
+              "count_edges: CMP low at SETTLE's fall and at the end")
+        # a comparator stuck high from before SETTLE falls to the end: no edge after SETTLE, and a failure each there
+        stuck = np.where(t >= 3e-6, vdd, 0.0)
+        wrdata(os.path.join(d, "quiet.txt"), t, [stuck, settle, en])
+        code, f = run("count_edges.py", d)
+        check(code == 0 and f.get("edges") == 2,
+              f"count_edges: CMP stuck high reads 2 (high at SETTLE's fall and at the end; read {f.get('edges')})")
+        # a comparator that rises once after SETTLE falls and stays high: one edge and high at the end
+        late = np.where(t >= 12e-6, vdd, 0.0)
+        wrdata(os.path.join(d, "quiet.txt"), t, [late, settle, en])
+        code, f = run("count_edges.py", d)
+        check(code == 0 and f.get("edges") == 2, f"count_edges: CMP rising late and staying high reads 2 (read {f.get('edges')})")
+        # a run that ends too soon after SETTLE falls (listens 10 us, under 18) -> must fail
+        short = t < 16.25e-6
+        wrdata(os.path.join(d, "quiet.txt"), t[short], [cmp[short], settle[short], en[short]])
+        code, _ = run("count_edges.py", d)
+        check(code != 0, "count_edges: a run listening under 18 us after SETTLE falls fails")
         # EN stuck low (its column all zero) -> must fail
         wrdata(os.path.join(d, "quiet.txt"), t, [cmp, en, np.zeros_like(t)])
         code, _ = run("count_edges.py", d)
@@ -118,8 +137,52 @@ def test_startup_post():
     check_bad_files("startup_post.py", "startup.txt")
 
 
+def test_model_char():
+    """scripts/model_char.py's own arithmetic: the figure parse every script shares, the fall law's
+    closed-form times against stepping the law, and ln I0 against numpy's I0."""
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    import model_char
+    lines = ["step_mv_m30 = 118.098", "  amp_mv_m30 =136.5  ", "noise_in_uv = 2.9e+02", "x = -.5",
+             "step_mv_m30 = 118.1", "ton50 = 7.3e-07 from= 5e-06", "Step = 1", "delay_ns = 3 ns",
+             "gain_db = ", "OSDI(debug) n.x: WARNING", "rest_mv_m40 = 1.2.3"]
+    f = model_char.parse_figures(lines)
+    check(f == {"step_mv_m30": 118.1, "amp_mv_m30": 136.5, "noise_in_uv": 290.0, "x": -0.5},
+          f"model_char: parse_figures keeps only whole 'name = number' lines, the last of a name (read {f})")
+
+    def stepped(s_mv, sr, tau, dt=1.0):
+        x, t, t50 = s_mv, 0.0, None
+        while x > 0.1 * s_mv and t < 20000:
+            x -= min(x * (1 - np.exp(-dt / tau)), sr * dt)
+            t += dt
+            if t50 is None and x <= 0.5 * s_mv:
+                t50 = t
+        return t50, t
+
+    rng = np.random.default_rng(7)
+    cases = [(213.0, 2.3, 177.0), (16.1, 2.3, 177.0), (118.0, 0.05, 20.0), (50.0, 40.0, 3000.0),
+             (10.0, 0.001, 30000.0)]
+    cases += [tuple(np.exp(rng.uniform(np.log(lo), np.log(hi))) for lo, hi in ((5, 400), (0.01, 50), (1, 8000)))
+              for _ in range(300)]
+    def near(a, b):
+        # a level met exactly by the stepped sum may land either side of it by rounding: one step
+        return (a is None) == (b is None) and (a is None or abs(a - b) <= 1.0)
+
+    bad = [c for c in cases if not all(near(a, b) for a, b in zip(model_char.fall_times(*c), stepped(*c)))]
+    same = sum(model_char.fall_times(*c) == stepped(*c) for c in cases)
+    check(not bad, f"model_char: fall_times matches stepping the law within a step in {len(cases)} cases, "
+                   f"exactly in {same} (differ: {bad[:3]})")
+
+    # below 15 the series (exact to rounding), from 15 the two-term asymptotic form
+    for lo, hi, tol in ((0.0, 14.99, 1e-10), (15.0, 60.0, 1e-5)):
+        x = np.linspace(lo, hi, 400)
+        ref = np.log(np.i0(x))
+        err = np.max(np.abs(model_char.ln_i0(x) - ref) / np.maximum(ref, 1e-12))
+        check(err < tol, f"model_char: ln_i0 against numpy's I0 from {lo:g} to {hi:g} within {tol:g} (read {err:.2g})")
+
+
 if __name__ == "__main__":
     test_count_edges()
     test_startup_post()
+    test_model_char()
     print(f"failures = {failures}")
     sys.exit(1 if failures else 0)

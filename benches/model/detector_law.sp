@@ -2,9 +2,10 @@
 * The detector fed by nunok_bias and loaded by its next stages (the threshold network and the
 * preamp's gates, themselves biased by nunok_bias), the RF input through the board (50 ohm source,
 * the matching L of Q 30, ESD diodes and pad), SETTLE from a kit buffer at the logic's timing.
-* One 1-mark (1333 ns) at 6 us, EN rising at 0.2 us, to 12 us (ENV falls for over 2 us at ss_cold). The same deck runs at each power of the list
-* `powers` (tags such as m40 for -40 dBm, set by scripts/model_char.py in a .control block ahead of
-* this one; alterparam and reset, one ngspice session), and prints, for each tag:
+* One 1-mark (1333 ns) at 6 us, EN rising at 0.2 us, to tfall after the mark's end. The same deck
+* runs at each power of the list `powers` (tags such as m40 for -40 dBm, set by
+* scripts/model_char.py in a .control block ahead of this one; alterparam and reset, one ngspice
+* session), each from its own start-up, and prints, for each tag:
 *   rest_mv_P      ENV at rest (its mean over 5.85-5.95 us)
 *   step_mv_P      ENV at the mark's end less the rest: ENV's mean over the mark's last 100 ns
 *                  (7.233-7.333 us), which carries a carrier ripple of some +-30 mV, the row's point
@@ -14,14 +15,27 @@
 *   fall50_ns_P, fall90_ns_P   from the carrier's end to 50 % and 90 % of SIG's way back to rest
 *   thr_mv_P       THR's rise over the mark (means over the same two windows)
 * and once (first power): vfix_mv (ENV - SIG at rest), on50_us and on90_us (ENV at 50 % and 90 %
-* of its rest after EN rises).
+* of its rest after EN rises), fall_window_ns (tfall). A measure that finds nothing prints no
+* number (ngspice keeps a failed measure's old value, which would be the previous power's), and
+* scripts/model_char.py fails on the missing figure: so does a fall that has not reached 90 % by
+* the run's end.
 * Board and input network as the whole-circuit benches (benches/include/board.spice).
 .include ../../cells/nunok_afe.spice
 .include ../include/board.spice
+* KLU solves the same equations as Sparse in less time: the tt -30 dBm mark's step read 118.103 mV
+* against 118.115 mV (0.01 %) in 34 s against 54 s of CPU; at ss_cold the -40 dBm run's figures
+* and on50_us, on90_us, vfix_mv read the same to the digits printed. The noise deck keeps Sparse
+* (KLU breaks .noise).
+.options klu
 
 .param pin_dbm=-30
 .param ten=0.2u tenoff=1
 .param ton=6u tmark=1333n
+* tfall: the run ends 4 us after the mark (it ended at 12 us, 4.67 us after it); the fall is
+* measured inside this window. The slowest fall90 read 2.88 us (-20 dBm at ss_cold); at most
+* 0.52 us at tt, 0.62 us at ss_hot, 0.23 us at ff_hot.
+.param tfall=4u
+.csparam tstop={ton + tmark + tfall} tfall={tfall}
 Vdd vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 * EN: a logic level with 5 ns edges through 1 kOhm
@@ -62,7 +76,7 @@ foreach tag $powers
     alterparam pin_dbm = $mag
   end
   reset
-  tran 1n 12u
+  tran 1n $&tstop
   meas tran rest avg v(env) from=5.85u to=5.95u
   meas tran endv avg v(env) from=7.233u to=7.333u
   meas tran sig0 avg v(sig) from=5.85u to=5.95u
@@ -76,6 +90,11 @@ foreach tag $powers
   let v50 = sig0 + 0.5*sstep
   let v90 = sig0 + 0.9*sstep
   let v10 = sig0 + 0.1*sstep
+  * a failed measure keeps its old value: start each from 0 and print only what was found
+  let tr50 = 0
+  let tr90 = 0
+  let tf50 = 0
+  let tf10 = 0
   meas tran tr50 when v(sig)=$&v50 rise=1 td=6u
   meas tran tr90 when v(sig)=$&v90 rise=1 td=6u
   meas tran tf50 when v(sig)=$&v50 fall=1 td=7.333u
@@ -91,22 +110,38 @@ foreach tag $powers
   echo "rest_mv_$tag = $&rest_mv"
   echo "step_mv_$tag = $&step_mv"
   echo "amp_mv_$tag = $&amp_mv"
-  echo "rise50_ns_$tag = $&rise50_ns"
-  echo "rise90_ns_$tag = $&rise90_ns"
-  echo "fall50_ns_$tag = $&fall50_ns"
-  echo "fall90_ns_$tag = $&fall90_ns"
+  if tr50 > 6u
+    echo "rise50_ns_$tag = $&rise50_ns"
+  end
+  if tr90 > 6u
+    echo "rise90_ns_$tag = $&rise90_ns"
+  end
+  if tf50 > 7.333u
+    echo "fall50_ns_$tag = $&fall50_ns"
+  end
+  if tf10 > 7.333u
+    echo "fall90_ns_$tag = $&fall90_ns"
+  end
   echo "thr_mv_$tag = $&thr_mv"
   if first = 1
     let e50 = 0.5*rest
     let e90 = 0.9*rest
+    let ton50 = 0
+    let ton90 = 0
     meas tran ton50 when v(env)=$&e50 rise=1
     meas tran ton90 when v(env)=$&e90 rise=1
     let vfix_mv = (rest - sig0)*1000
     let on50_us = (ton50 - 0.2u)*1e6
     let on90_us = (ton90 - 0.2u)*1e6
+    let fall_window_ns = tfall*1e9
     echo "vfix_mv = $&vfix_mv"
-    echo "on50_us = $&on50_us"
-    echo "on90_us = $&on90_us"
+    if ton50 > 0.2u
+      echo "on50_us = $&on50_us"
+    end
+    if ton90 > 0.2u
+      echo "on90_us = $&on90_us"
+    end
+    echo "fall_window_ns = $&fall_window_ns"
     let first = 0
   end
 end
