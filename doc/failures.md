@@ -383,3 +383,14 @@ Each entry: what failed, the cause, the fix. Newest last.
   edges; the run starts from a supply ramp with EN low and listens 18.75 us after SETTLE falls
   (three of the plan's longest tau, 6 us); a run listening less fails. The scripts' tests hold a
   stuck-high CMP and a late rise that stays high (tests/test_scripts.py).
+
+## Model: one transient with the characterisation's marks in turn
+- What: to save the start-up each power costs, the detector was run once with its six marks in
+  turn, about 4 us of rest between them (model bench at tt): 226 s of CPU against about 266 s for a
+  start-up a power, and ENV had not returned to rest between marks (its rest 175.5 -> 179.1 mV), so
+  the steps moved by up to -1.4 %, the 90 % fall times by up to -5 %, and the fitted fall slew from
+  2.30 to 1.48 mV/ns.
+- Cause: after a strong mark ENV needs about 10 us to settle (the detector's VTOP recovers slowly),
+  and that rest costs as much as a fresh start-up.
+- Fix: kept a start-up a power; the run ends 4 us after the mark (the slowest 90 % fall read 2.88
+  us, -20 dBm at ss_cold), KLU, and a fall not reached by then fails the bench.
