@@ -1,9 +1,11 @@
 Design review table
 ===================
 
-One table for both reviews of the plan: the design review (findings R1 to R11, one round held on
-the first plan before any circuit, by reading; its text is in the project's shared design review)
-and the second review (cases 1 to 3, also by reading, after the first circuits). Each row gives
+One table for the reviews of the plan: the design review (findings R1 to R11, one round held on
+the first plan before any circuit, by reading; its text is in the project's shared design review),
+the second review (cases 1 to 3, also by reading, after the first circuits), and the design
+review's second round (R12 to R16, by reading, on the plan's revision after the drawn core landed:
+its sections 'Detector headroom' and 'CI budget'). Each row gives
 the failing case, its severity (high: a binding row of the specification fails; medium: a row of
 the project's own or a budget of the plan fails; low: cost or margin), the fix or the reason for
 none, the row or run that covers it, and its status in the run named under the table.

@@ -63,6 +63,7 @@ with the ss_hot mark widths at +5 % rate). The specification's 30-minute aim for
 | nunok_comparator | `cells/nunok_comparator.spice` | PMOS pair with split tails joined by R_D and C_D (high-pass degeneration: it leads the preamp's pole), NMOS diode loads with cross devices at 0.9x, a steered hysteresis current, a second stage to a rail-to-rail output gated by EN |
 | nunok_afe | `cells/nunok_afe.spice` | joins the five, with estimated loads on the wires between blocks |
 | core layout | `layout/core.py` | klayout.db script: IHP's PCells placed one at a time, wires drawn, into `build/gds/` (`make layout`); pictures in `doc/layout_*.png` |
+| extraction | `layout/extract.toml`, `scripts/merge_fingers.py` | `make extract`: Magic's netlists of the drawn cells (`signoff extract`), their parallel fingers merged into one instance of m fingers with the fingers' mean junctions (design review R14); every configuration simulates these (`extracted` keys) |
 | nunok_logic | `rtl/nunok_logic.sv` | reset, SETTLE, synchroniser, learned bit threshold, history rules, address match, test mode |
 
 ## Results
@@ -107,6 +108,7 @@ From `signoff run signoff/nunok.toml` on commit a213f02, 2026-12-23 19:05 UTC. '
 ```
 make logic        # build the logic for ngspice's d_cosim (Icarus)
 make layout       # draw the detector, threshold and preamp into build/gds/ (KLayout)
+make extract      # extract them (Magic, build/extracted/) and merge their parallel fingers (build/merged/)
 make              # the main job: a -30 dBm frame of the own address at tt; prints wake and the figures
 make sim BENCH=frame CORNER=ss_hot AT=pin_dbm=-10
 make test         # what CI runs: logic, layout, the scripts' tests, `signoff run` on each configuration in signoff/, then signoff/pending
