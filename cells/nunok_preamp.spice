@@ -19,8 +19,8 @@ XMPT TAIL IB VDDA VDDA sg13_lv_pmos w=24u l=2u ng=12 as=6.96p ad=6.96p ps=48.58u
 * n-well tied to the common source (no body effect over the 0-0.45 V input range)
 XMP1 OUTN INP TAIL TAIL sg13_lv_pmos w=8u l=2.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMP2 OUTP INN TAIL TAIL sg13_lv_pmos w=8u l=2.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-* sink reference: 1x PMOS copy (25 nA) into an NMOS diode of 4 fingers 1u/4u (6.25 nA each);
-* sinks are fingers of the same unit so the ratio holds (PSP's W and L effects)
+* sink reference: 1x PMOS copy (25 nA) into an NMOS diode of 4 fingers 0.5u/8u (6.25 nA each);
+* the sinks are fingers of the same 0.5u/8u unit so the ratio holds (PSP's W and L effects)
 XMPR NREF IB VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMNR NREF NREF VSSA VSSA sg13_lv_nmos w=2u l=8u ng=4 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * sinks: 21 fingers = 131 nA = 7/8 of a side's 150 nA, leaving ~19 nA to the diode (the

@@ -3,7 +3,7 @@
 * R_s an rhigh resistor from ENV to SIG, so V_fix = n Vt ln K R_s / R_b is PTAT and the
 * rhigh corner cancels against R_b; SETTLE never touches this path (review R2).
 * THR: rhigh R_f (5 MOhm, no DC through it; the plan asks >= 10x ENV's source resistance, and ENV's
-* is estimated near 1 MOhm, so this is ~5x: open, doc/review.md R1) and cap_cmim C_f
+* is estimated near 1 MOhm, so this is ~5x: open, design review R1) and cap_cmim C_f
 * to VSSA; with the preamp's gate (~0.27 pF) tau ~4 us. SETTLE (high the first 5 us)
 * shorts R_f with a minimum NMOS so THR tracks ENV; its channel charge (~0.1 fC) on
 * C_f + gate is ~0.1 mV. EN low clamps THR to VSSA (review R7); SIG follows the clamped ENV.
