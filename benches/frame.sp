@@ -58,15 +58,24 @@ let idd_ua = -idd * 1e6
 let end_us = tend * 1e6
 print env_step_mv mark1_ns mark2_ns idd_ua end_us
 * WAKE's rise time is taken before the figure 'wake' is set: a vector named wake would hide v(wake).
-* WAKE leaves a bridge that moves only on the logic's edges, so past 0.5 V it has risen.
-if wake_v > 0.5
-  meas tran wake_s when v(wake)=0.5 rise=1
+* WAKE leaves a bridge that moves only on the logic's edges (2 ns), so past 0.3 V it has risen. The
+* run stops at a point past 0.5 V, but the last point kept can lie below it (0.484 V read at
+* ss_hot), so WAKE is judged and timed at 0.3 V; a run that stopped early stopped on WAKE, and if
+* its kept points never reach 0.3 V, WAKE's time is the run's end.
+if wake_v > 0.3
+  meas tran wake_s when v(wake)=0.3 rise=1
   let wake_us = wake_s * 1e6
   let wake = 1
   print wake wake_us
 else
-  let wake = 0
-  print wake
+  if tend < 39.99e-6
+    let wake_us = tend * 1e6
+    let wake = 1
+    print wake wake_us
+  else
+    let wake = 0
+    print wake
+  end
 end
 .endc
 .end
