@@ -28,20 +28,20 @@ none, the row or run that covers it, and its status in the run named under the t
        double.
      - frame (env_step_mv) at every corner; detector block bench loaded by the threshold and
        preamp
-     - open in part: -30 dBm step 97.6-146 mV over tt, ss_hot, ff_hot (frame, extracted core); R_f about 5x, not 10x, ENV's source resistance
+     - open in part: -30 dBm step 74.3-123.9 mV over tt, ss_hot, ff_hot (frame, mean over the mark's last 100 ns); R_f about 5x, not 10x, ENV's source resistance
    * - R2
      - SETTLE erased V_fix: an edge on CMP after SETTLE falls on a die with offset.
      - high
      - V_fix = I_s R_s on SIG, which SETTLE never touches; SETTLE 40 cycles.
      - row quiet_edges (quiet, 40 samples, every corner)
-     - met at tt and ss_hot (0 edges in 40 samples each); missed at ss_cold (10 of 40 samples), where the detector is starved, and at ff_hot (1 of 40, since the faster comparator's larger offset; the former comparator gave 0 of 40) (pending)
+     - met at tt, ss_hot and ff_hot (40 samples each, the bench from a supply ramp, listening 18 us after SETTLE falls, CMP high at SETTLE's fall or at the end counted); missed at ss_cold (30 of 40), where the detector is starved (pending)
    * - R3
      - Strong signals stretched the marks: no WAKE at -10 dBm.
      - high
      - Two limiter shunts (not kept), then an ENV clamp into the replica's VREF diode
        (doc/failures.md); the decoder learns its threshold from the data.
      - row wake_own_m10dbm; detector block bench at -10 dBm
-     - met at tt, ss_hot and ss_cold (WAKE at -10 dBm); missed at ff_hot on the extracted core, first marks 1362/974 ns for 1333/667 ns (pending; three attempts recorded)
+     - met at tt, ss_hot and ff_hot (WAKE at -10 dBm); missed at ss_cold, first marks 1932/1105 ns for 1333/667 ns, since the bias's K = 8 became unit fingers (pending; three attempts recorded)
    * - R4
      - The RF pad swung past +-0.4 V at -10 dBm: the ESD diodes conduct.
      - medium
@@ -61,20 +61,20 @@ none, the row or run that covers it, and its status in the run named under the t
      - Each load a 1/8 diode beside a matched sink.
      - row offset_3sigma; preamp block bench (gain_db, also the row of signoff/nunok_preamp.toml
        on the drawn cell)
-     - met: offset 8.3 mV at 3 sigma (ff_hot; every corner, 40 samples); drawn preamp's gain 14.4-17.9 dB extracted (its -3 dB 1.90 MHz at tt, under the plan's 2 MHz)
+     - met: offset 9.6 mV at 3 sigma (ff_hot; every corner, 40 samples); drawn preamp's gain 14.4-17.9 dB extracted (its -3 dB 1.84 MHz at tt, under the plan's 2 MHz)
    * - R7
      - A restart after a strong signal: ENV and C_f floated high, no WAKE.
      - high
      - EN low clamps ENV and THR to VSSA.
      - row restart_wake (tt); make restart-corners (every corner, recorded)
-     - met at tt (restart_wake); `make restart-corners` (README): wakes at ss_hot and ff_hot, misses at ss_cold, where every wake row misses for the detector's headroom (pending)
+     - met at tt (restart_wake, one -10 dBm mark, ENV 0.48 V when EN fell); `make restart-corners` (README, on the earlier cells and restart bench): wakes at ss_hot and ff_hot, misses at ss_cold
    * - R8
      - Power-up with EN high left the bias off or the logic random.
      - high
      - The bias starts from EN or a supply ramp; "EN low while the supplies come up" is a
        datasheet rule.
      - row bias_startup (startup, every corner)
-     - met: bias_startup 4.6 us worst (ss_cold), limit 5
+     - met: bias_startup 4.98 us worst (ss_cold), limit 5: a 0.02 us margin since the K = 8 unit fingers
    * - R9
      - Rise and fall delays differed: 1-marks near the 7/8-cycle boundary.
      - medium
@@ -88,13 +88,13 @@ none, the row or run that covers it, and its status in the run named under the t
      - Maximum step only while the carrier is on, frame statistics on the model, faults on short
        rows, each bench's runtime in the README.
      - the CI log's total time and CPU sum
-     - open: 2906 s wall, 266 CPU-minutes (frame runs 206), the extracted core costing 2.2x a time point
+     - open: see R15
    * - R11
      - V_fix below the offset it must cover at 0 C and -3 sigma.
      - medium
      - V_fix = I_s R_s, PTAT, rhigh against rhigh.
      - threshold block bench (vfix_mv); row quiet_edges
-     - met on the threshold's block bench: vfix_mv 9.6-10.2 mV extracted over tt, ss_cold, ff_hot (no mismatch samples in that run)
+     - in part: vfix_mv 8.7-11.4 mV on the threshold's block bench (`signoff sim` at tt, ss_cold, ff_hot on these cells, no mismatch samples); the quiet row it serves misses at ss_cold, and the offset it must cover is 9.6 mV at 3 sigma at ff_hot, so V_fix (10 mV) leaves no margin there
    * - Case 1
      - All-ones address at the hot corners: THR climbs toward two thirds of the step and the
        1-marks shrink.
@@ -115,10 +115,50 @@ none, the row or run that covers it, and its status in the run named under the t
      - CMPO = CMP and TEST and not SETTLE, through gates. The tester's routine (tb/tester.sv)
        counts CMPO edges and WAKE from EN's rise for 200 us with no input, in the bench model.
      - logic case cmpo_gated; rows tester_quiet_edges, tester_quiet_wakes (every corner, model)
-     - met: no CMPO edge and no WAKE at any corner (model, CI run of a213f02); the model's CMP
-       does pulse while SETTLE is high after EN rises, which CMPO hides
+     - in part: no WAKE at any corner; 2 CMPO edges at ss_cold (model), where the fitted ENV is still rising when SETTLE falls (pending)
+   * - R12
+     - The detector's gate voltages V_C (the replica-biased junctions of the plan's revision) would
+       start empty after EN and refill at nanoamps for 25-100 us.
+     - high
+     - The replica only keeps V_C; a path that SETTLE turns off charges it after each rise of EN.
+       Not built: the replica-biased detector is the next piece of work (the detector's headroom).
+     - startup bench (each V_C against its EN-high point); row restart_wake
+     - open: not built; the landed detector has no V_C nodes
+   * - R13
+     - The V_C nodes' kT/C noise would not fit V_fix's margin at 0 C.
+     - medium
+     - The V_C nodes in ENV's .noise at most 0.15 mV rms; the offset designed to 3 sigma <= 4.5 mV.
+       Not built, as R12.
+     - the model's noise deck; row offset_3sigma
+     - open: not built; offset_3sigma 9.6 mV at 3 sigma (ff_hot, 40 samples; limit 10, the plan's 4.5 not met)
+   * - R14
+     - Merging fingers with summed areas would count each junction m times (the preamp's pole
+       from 1.9 to 0.8 MHz).
+     - medium
+     - scripts/merge_fingers.py: one instance of m fingers with the fingers' mean junctions, each
+       finger turned to one orientation first; shorted dummies left out; pre_layout=0 kept
+       (`make extract`, build/merged/, the `extracted` key of every configuration).
+     - block benches on the merged against Magic's netlist; frame's ENV step at tt and ss_cold
+       (README, 'Merged fingers')
+     - met: block benches and the -30 dBm frame at tt and ss_cold read the same figures on the merged and on Magic's netlists (to 0.02 %; README, 'Merged fingers')
+   * - R15
+     - The CI budget did not add up: 14 frame runs alone near the budget.
+     - low
+     - Merged netlists (R14); frames and the restart end once WAKE is latched; the restart's strong
+       burst one mark long; the model's characterisation cut (one start-up, one mark a power);
+       KLU for the whole-circuit transients; the long runs first in the configuration.
+     - `.ci/run`'s closing lines (wall time, CPU sum)
+     - open: 2831 s wall and 271 CPU-minutes (CI run of 0c62fa8; the frame runs 182), against 30 minutes and 170
+   * - R16
+     - The all-ones address had a negative margin at the hot corners for dice with a large offset.
+     - high
+     - The step floor at -30 dBm raised to 80 mV at every corner (detector); the model's own-address
+       frames at +-3 sigma of the offset's budget. Neither built yet (the detector's headroom, then
+       the dynamic range and margins).
+     - row wake_all_ones_m30dbm (every corner, nominal dice); a model row (not built)
+     - open: wake_all_ones_m30dbm met at tt, ss_hot and ff_hot (step 95.4 mV at ss_hot, 74.3 mV at ff_hot, under the 80 mV floor), missed at ss_cold
 
-Statuses are from the CI run of 0f77623 (`.ci/run` on a clean clone): the frame, quiet, offset,
-startup and restart rows with the detector, threshold and preamp extracted and the bias and
-comparator as schematics, and the drawn cells' own configurations, except where a status names
-another bench.
+Statuses are from the CI run of 0c62fa8 (`.ci/run` on a clean clone): the frame, quiet, offset,
+startup, restart and model rows with the detector, threshold and preamp extracted (fingers merged)
+and the bias and comparator as schematics, and the drawn cells' own configurations, except where a
+status names another run.

@@ -10,6 +10,11 @@ devices, rhigh, rsil and cap_cmim; the detector, threshold network and preamp ar
 OpenROAD flow; a real-number SystemVerilog model (`model/nunok_afe_model.sv`) stands for the
 core in the chip's simulations.
 
+Not regenerated since the CI run of a213f02: the figures and plots below are that run's cells and
+benches. Since then the bias's K = 8 devices became unit fingers (R_b re-sized), the preamp's
+matched halves were redrawn, the drawn cells are simulated with their fingers merged, and the
+block, quiet and restart benches changed; the README's results table is the later run's.
+
 Where the figures come from. Every figure below names its run. "Transistors" means ngspice with the
 detector, threshold and preamp extracted from their layouts (Magic, capacitance only) and the bias
 and comparator as schematics (signoff's table calls all of these runs 'on the schematic').

@@ -257,24 +257,29 @@ Each entry: what failed, the cause, the fix. Newest last.
   deck; neither carries a carrier for gear to damp). The bias at ff, 70 C, 1.08 V settles in
   1.37 us; the startup row's figures moved by less than 0.01 us at ss_cold (4.61 us).
 
-## CI: the runs' CPU sum above the 150 CPU-minutes asked of it, open
-- What: with the core drawn and extracted, CI's runs take several times the specification's
-  30-minute aim (figures in the README, from the last CI run).
+## CI: the runs' CPU sum above the plan's 170 CPU-minutes, open
+- What: with the core drawn and extracted, CI took 5112 s wall and 428 CPU-minutes (run of a213f02);
+  the plan's budget is 170 CPU-minutes and 30 minutes on 8 cores.
 - Cause: the frame runs. A 40 us frame spends about 95 % of its time points while the carrier
   is on (about 47 points a carrier cycle, a quarter of them rejected), so its cost follows the
-  frame's ~12 us of marks, which the rows fix. Each time point costs 2.2x on the extracted core:
-  Magic's netlist has one PSP instance a finger (about 200 MOS instances in the whole circuit
-  against about 100 on the schematics, where one instance carries its fingers), measured on the
-  first 16 us of a tt frame: 144 s extracted against 65 s on the schematics, the same 47,000 time
-  points.
-- Tried: XSPICE's digital bridges lower ngspice's trtol from 7 to 1 for the whole circuit;
+  frame's ~12 us of marks, which the rows fix. Magic's netlist had one PSP instance a finger (about
+  200 MOS instances in the whole circuit); a PSP evaluation costs about 8 us here (a deck of 100
+  instances), so a point costs about 1 ms for every 100 MOS at ~2.2 Newton iterations.
+- Tried earlier: XSPICE's digital bridges lower ngspice's trtol from 7 to 1 for the whole circuit;
   `set xtrtol=2` saves 20 % but moves ENV's -30 dBm step by -2.2 % at ss_cold and +1.2 % at ff_hot,
-  past the 1 % of the step that a timestep setting may move it, and xtrtol 3 or 7 more (-1.8 % / -6 % at tt). A clock without
-  breakpoints (a tanh of a sine in place of the pulse source) saved 4 % of the time points, not
-  kept. Ending a frame run at WAKE's rise saves only the carrier-off tail (a few %), not done.
-- Fix so far: the offset bench ramps at 1 mV/us (10x faster, trips within 0.06 mV of the slow
-  ramp's). Left: fewer, wider fingers in the drawn cells where matching allows (the preamp has 78
-  instances against 10 on its schematic), which is a layout change with its own checks.
+  past the 1 % of the step that a timestep setting may move it, and xtrtol 3 or 7 more (-1.8 % / -6 %
+  at tt). A clock without breakpoints (a tanh of a sine in place of the pulse source) saved 4 % of
+  the time points, not kept.
+- Done (first attempt, CI run of 0c62fa8: 2831 s, 271 CPU-minutes): the drawn cells' fingers merged
+  (the same figures; a frame 0.4-0.57x the CPU), KLU for the transient decks (the same figures,
+  0.89x a tt frame), frames and the restart stop once WAKE is latched, a one-mark restart burst
+  (735 s against 1670 s), the model's runs end 4 us after their mark (a model run 251-260 s against
+  519-756 s). The 14 frame runs still take 182 CPU-minutes against the plan's 110, and the quiet
+  bench grew to 32 (it listens 18 us after SETTLE falls).
+- Left: signoff started the four all-ones frames (a project row) last, so the run's last 13 minutes
+  used four cores: that row first among the project's rows. For the frames' budget the cost of a
+  carrier-on time point has to fall (fewer PSP instances in the whole circuit) or fewer such points
+  be needed; no timestep setting is to be loosened for it.
 
 ## Quiet start-up: one CMP edge at ff_hot with the faster comparator, open
 - What: in the CI run of 0f77623, quiet_edges at ff_hot read one edge in 40 samples (sample 13:
