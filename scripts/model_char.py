@@ -14,7 +14,7 @@ Characterisation (ngspice, one run after another, one thread each):
                                   -30 dBm (CHECK_POWER), the run the fit never sees; each power
                                   its own start-up and mark, KLU (set in the deck)
   benches/blocks/comparator.sp    the preamp and comparator fed by nunok_bias: trips and delays at
-                                  3 and 30 mV (the block bench as it is, with `.options klu` added)
+                                  3 and 30 mV (the block bench as it is; KLU is set in the deck)
   benches/model/noise.sp          .noise of the listening chain, referred to the preamp's input
                                   (Sparse: KLU breaks .noise)
 Fits (numpy), each a law of the model (model/nunok_afe_model.sv):
@@ -71,14 +71,11 @@ def tag(p):
     return f"m{-p}" if p < 0 else f"p{p}"
 
 
-def deck_text(src, header, netlist, pre_control="", options=""):
-    """The bench deck with signoff's header and netlist (and `.options OPTIONS` when given), its own
-    cell includes dropped and its relative includes made absolute (they count from the deck's
-    folder)."""
+def deck_text(src, header, netlist, pre_control=""):
+    """The bench deck with signoff's header and netlist, its own cell includes dropped and its
+    relative includes made absolute (they count from the deck's folder)."""
     lines = open(src).read().splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
-    if options:
-        out.append(f".options {options}")
     if pre_control:
         out += [".control", pre_control, ".endc"]
     here = os.path.dirname(os.path.abspath(src))
@@ -104,11 +101,11 @@ def parse_figures(lines):
     return figs
 
 
-def run_ngspice(name, src, workdir, header, netlist, pre_control="", need=(), options=""):
+def run_ngspice(name, src, workdir, header, netlist, pre_control="", need=()):
     deck = os.path.join(workdir, f"{name}.sp")
     log = os.path.join(workdir, f"{name}.log")
     with open(deck, "w") as f:
-        f.write(deck_text(src, header, netlist, pre_control, options))
+        f.write(deck_text(src, header, netlist, pre_control))
     with open(log, "w") as f:
         rc = subprocess.call(["ngspice", "-b", deck], stdout=f, stderr=subprocess.STDOUT, cwd=workdir)
     if rc != 0:
@@ -303,8 +300,8 @@ def main():
     law = run_ngspice("detector_law", "benches/model/detector_law.sp", workdir, header, netlist,
                       "set powers = ( " + " ".join(tag(p) for p in powers) + " )",
                       need + ["vfix_mv", "on50_us", "on90_us"])
-    # the block bench as it is, solved by KLU (no .noise in it; the same equations as Sparse)
-    comp = run_ngspice("comparator", "benches/blocks/comparator.sp", workdir, header, netlist, options="klu",
+    # the block bench as it is (its deck sets KLU; no .noise in it)
+    comp = run_ngspice("comparator", "benches/blocks/comparator.sp", workdir, header, netlist,
                        need=["trip_up_mv", "trip_dn_mv", "delay_rise_ns", "delay_fall_ns",
                              "delay30_rise_ns", "delay30_fall_ns"])
     noise = run_ngspice("noise", "benches/model/noise.sp", workdir, header, netlist,
