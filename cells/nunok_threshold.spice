@@ -4,7 +4,7 @@
 * rhigh corner cancels against R_b; SETTLE never touches this path (review R2).
 * THR: rhigh R_f (5 MOhm, no DC through it; the plan asks >= 10x ENV's source resistance, and ENV's
 * is estimated near 1 MOhm, so this is ~5x: open, design review R1) and cap_cmim C_f
-* to VSSA; with the preamp's gate (~0.27 pF) tau ~4 us. SETTLE (high the first 5 us)
+* to VSSA; tau ~3.6 us at tt. SETTLE (high the first 5 us)
 * shorts R_f with a minimum NMOS so THR tracks ENV; its channel charge (~0.1 fC) on
 * C_f + gate is ~0.1 mV. EN low clamps THR to VSSA (review R7); SIG follows the clamped ENV.
 * VDDA feeds only the EN inverter (no static current). Every MOS: as=ad=W*0.29u,
@@ -14,12 +14,14 @@
 XRS  ENV SIG VSSA rhigh w=0.5u l=125u b=0
 * IB enters at SIG: a short rsil strap stands for the wire from the pin to R_s's end
 XRW  IB  SIG VSSA rsil w=0.5u l=2u b=0
-* R_f: rhigh 5.0 MOhm (w=0.5u, l=1692u, folded in layout): the lowest the plan allows, since the
-* preamp's gate (~0.27 pF) and R_f's own capacitance (~0.1 pF) add to C_f
+* R_f: rhigh 5.0 MOhm (w=0.5u, l=1692u, folded in layout): the lowest the plan allows
 XRF  ENV THR VSSA rhigh w=0.5u l=1692u b=0
-* C_f: cap_cmim 0.4 pF (16.3u square), below the plan's 0.5 pF: with 0.5 pF tau was 4.6 us at tt and
-* 6.25 us at ss_cold; the preamp's gate and R_f's capacitance bring THR's total to ~0.8 pF
-XCF  THR VSSA cap_cmim w=16.3u l=16.3u
+* C_f: cap_cmim 0.5 pF (18.4u square). tau = R_f (C_f + R_f's own capacitance) spreads 2.3x from
+* ff_hot (low rhigh, 70 C) to ss_cold against the limits' 2.5x (2.4-6 us), so C_f centres it: the
+* extracted 0.4 pF (16.3u) read 2.04 us at ff_hot and 4.70 us at ss_cold; x1.22 aims at ~2.5 and
+* ~5.8 us. The preamp's gate adds little (in weak inversion): without the preamp, tau at ff_hot
+* read 2.03 us against 2.04 with it
+XCF  THR VSSA cap_cmim w=18.4u l=18.4u
 * SETTLE switch: minimum NMOS (0.15/0.13): Ron ~ 10s of kOhm at Vgs ~0.9 V, least charge;
 * off, its gate at 0 and both ends at ENV's rest (0.1-0.3 V) keep Vgs < 0, so it hardly leaks
 XMSW ENV SETTLE THR VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u

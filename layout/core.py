@@ -496,7 +496,7 @@ def threshold():
     L_RS, N_RS = 31.25, 4        # XRS: l=125u as 4 straight segments in series
     L_RF, N_RF = 47.0, 36        # XRF: l=1692u as 36 straight segments in series
     W_RW, L_RW = 0.5, 2.0        # XRW: the rsil strap from IB to SIG, drawn as it is
-    C_SIDE = 16.3                # XCF: cap_cmim 16.3 x 16.3 (0.4 pF)
+    C_SIDE = 18.4                # XCF: cap_cmim 18.4 x 18.4 (0.5 pF)
     P_RES = 1.5                  # segment pitch (SalBlock space 0.42 between segments)
     W_SW, L_SW = 0.15, 0.13      # XMSW: the SETTLE switch, minimum NMOS
     W_INV, L_INV = 0.3, 2.0      # XMIP, XMIN: the EN inverter

@@ -399,3 +399,30 @@ Each entry: what failed, the cause, the fix. Newest last.
   and that rest costs as much as a fresh start-up.
 - Fix: kept a start-up a power; the run ends 4 us after the mark (the slowest 90 % fall read 2.88
   us, -20 dBm at ss_cold), KLU, and a fall not reached by then fails the bench.
+
+## Threshold: tau 2.04 us at ff_hot (limit 2.4 us)
+- What: signoff/nunok_threshold.toml's row read tau 2.04 us at ff_hot once its block bench loaded
+  THR with the real nunok_preamp (tt 3.06 us, ss_cold 4.70 us, extracted, merged fingers); the bench
+  before read 2.87 us at ff_hot with two PMOS gate stand-ins on THR and SIG.
+- Cause: C_f. The stand-ins had their sources on an ideal 0.75 V, so their gates sat in inversion
+  and their gate capacitance (about 0.3 pF) added to C_f's 0.4 pF; the real preamp's pair runs in
+  weak inversion and adds little: with the preamp taken off the bench (a hand-edited copy of the
+  ff_hot run), tau read 2.03 us against 2.04 us with it. R_f C_f alone spreads 2.3x from ff_hot
+  (low rhigh at 70 C) to ss_cold against the row's 2.5x (2.4-6 us), so C_f sets where in the band
+  the corners fall.
+- Fix: C_f 16.3u -> 18.4u square (0.4 -> 0.5 pF, the plan's lower end), drawn the same way in
+  layout/core.py. The configuration's block bench (extracted, merged) reads tau 2.47 us at ff_hot,
+  3.71 us at tt and 5.50 us at ss_cold; DRC and LVS pass (`signoff run signoff/nunok_threshold.toml`
+  on the working tree).
+
+## CI: merging R_f's drawn segments into one resistor, not kept
+- What: for the frames' CPU budget, the threshold's R_f (36 drawn rhigh segments in Magic's
+  netlist) and R_s (4) were merged by hand into one rhigh each, their inner nodes' wiring
+  capacitance dropped, and the first 16 us of the tt -30 dBm frame rerun.
+- Cause: the resistors' r3_cmc evaluations are not where the time goes: 147 s of CPU against 148 s,
+  the same 35,000 accepted and 12,200 rejected time points, 71 % of the time in loading the matrix
+  (the PSP instances) and 19 % in factoring it. And R_f's distributed capacitance loads ENV: without
+  it ENV's -30 dBm step read 131.6 mV against 123.9 mV.
+- Fix: none; the segments stay as drawn. Eight copies of the same 16 us run at once took 154-209 s of
+  CPU each (mean 183 s) against 147 s alone: a full CI's eight concurrent runs cost about a quarter
+  more CPU than the same runs one at a time.
