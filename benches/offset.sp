@@ -9,14 +9,18 @@
 * timing and the ramp from 10 us, the same cells gave vos_mv -0.418, -0.290 and -0.720 mV at tt,
 * ss_cold and ff_hot against -0.416, -0.289 and -0.722 mV from the operating point, in 1373 time
 * points against 861 (the start and SETTLE's edge took 370).
-* INP = ENV plus a differential ramp through 400 kOhm (about R_s): -10 mV held to 2 us, then
-* -10 -> +10 -> -10 mV at 1 mV/us. The threshold's SIG is left to its IB_THR sink (it would feed
+* INP = ENV plus a differential ramp through 400 kOhm (about R_s): -20 mV held to 2 us, then
+* -20 -> +20 -> -20 mV at 2 mV/us. The threshold's SIG is left to its IB_THR sink (it would feed
 * INP in the core). The trips are read on the pins (v(INP) - v(INN)), so a slow drift of THR only
 * bends the ramp. The up trip is searched during the up ramp, the down trip during the down ramp
-* (OUT is low at the start, 10 mV below the trip).
-* The 1 mV/us ramp against 0.1 mV/us, checked on the former deck (ideal 25 nA sinks, a 0.2 V
-* reference; same cells and seeds, extracted preamp): vos_mv differed by at most 0.06 mV (tt and
-* ff_hot, seeds 1-4).
+* (OUT is low at the start, below the trip). THR sits below ENV by R_f times the current that leaks
+* from THR (5.2 mV at ff_hot, sample 23), which shifts the ramp's span on the pins by as much: with
+* a +-10 mV ramp three ff_hot samples of the CI run of bde0f11 started above their trip (about
+* -5.4 mV) and gave no value.
+* The ramp's rate: the 1 mV/us ramp against 0.1 mV/us, checked on the former deck (ideal 25 nA
+* sinks, a 0.2 V reference; same cells and seeds, extracted preamp): vos_mv differed by at most
+* 0.06 mV (tt and ff_hot, seeds 1-4); 2 mV/us against 1 mV/us (both +-20 mV, ff_hot samples 5, 23,
+* 37 and 40 of that CI run, rerun by hand): at most 0.05 mV.
 * hyst_mv differs from a slow ramp's by up to 0.3 mV (ff_hot): the comparator's hysteresis
 * current follows OUT slowly and its first stage leads a ramp (high-pass degeneration); both
 * are symmetric and cancel in vos_mv.
@@ -34,7 +38,7 @@
 .include ../cells/nunok_comparator.spice
 .include include/board.spice
 
-.param va=0.01 tw=20u th=2u
+.param va=0.02 tw=20u th=2u
 VDA VDDA 0 {vdd}
 Vddd vddd 0 {vddd}
 * EN high through 1 kOhm; SETTLE low from a kit buffer (ports X A VDD VSS)

@@ -426,3 +426,56 @@ Each entry: what failed, the cause, the fix. Newest last.
 - Fix: none; the segments stay as drawn. Eight copies of the same 16 us run at once took 154-209 s of
   CPU each (mean 183 s) against 147 s alone: a full CI's eight concurrent runs cost about a quarter
   more CPU than the same runs one at a time.
+
+## Detector headroom: replica-biased junctions, first cut (branch detector-headroom, not yet drawn)
+- What: the plan's revised detector (each junction's gate held V_C above its drain by a 2.35 nA keep
+  replica on a 0.5 pF MIM, the MIMs charged while SETTLE is high by NMOS followers from copy stacks,
+  G1 held by a wide replica), on its block bench at schematic level: -30 dBm step 88.0 / 106.4 /
+  69.5 / 71.8 mV at ss_cold / tt / ss_hot / ff_hot (plan: 80 at every corner), top source Vsd 503 mV
+  at ss_cold (0.4 mV in the old cell), junction Vds 60-108 mV, ENV rest 0.093 V at ff_hot (plan:
+  0.10-0.30), V_C within 5 % 3.3-9.8 us after EN at ss_cold, 5.3 us at tt, 8.5-9.9 us at ff_hot
+  (plan: 3 us), 1.8 us at ss_hot. The whole-circuit -30 dBm frame at ss_cold (schematic) wakes:
+  WAKE at 36.01 us, ENV step 100.9 mV, first marks 1650 and 841 ns; the old cell does not wake there.
+  It has 107 instances (94 MOS, 13 MIM) against the old cell's 30, and the frame's matrix load time
+  follows the MOS count: the first 16 us of that frame took 209 s of load against 116 s with the old
+  cell, at the same 35,000 accepted time points, so every frame would cost about 1.8x.
+- Cause: the V_C settling: after EN has been low, IB_DET takes about 5 us to recover at ss_cold; the
+  followers land 8-14 % high at tt (likely the level diode's and the follower's different Vds), and
+  the keep then corrects at its 2.35 nA; at ff_hot V_C is only 26-43 mV, so 5 % is 1-2 mV.
+  On the way, the first keep feeds (1u/24u) put 1.3 pF of gate on the IB line and the chain did not
+  start within 9 us (0.3u/7.2u feeds and a 96 fF kick on IB fixed it); a PMOS booster on VTOP and G1
+  gave a second equilibrium with V_C1 = 0 (G1 now boosted by an NMOS follower); the replica chain's
+  gates driven from the main chain's copies while the chains' nodes still differed drifted ENV for
+  30 us (R1-R3 tied to A1, V1, A2 while SETTLE is high fixed it); the sinks and the followers' PMOS
+  switches leaked more than a keep's feed at ff_hot (the switches moved to the source side).
+- Fix: open. The cell and its bench are on the branch, its layout is being drawn there; the step at
+  the hot corners, ENV's rest at ff_hot, the V_C settling and the device count are the open items.
+
+## Detector headroom: a lean cut without a SETTLE path, not kept
+- What: the first cut without its SETTLE machinery (41 MOS, 13 MIM; each V_C node a feed, a keep and
+  an EN switch on its 0.5 pF MIM): at ss_cold and tt V_C was still far from its final value 10 us
+  after EN (6-57 mV), and at ss_cold the chain was not up. A PMOS keep switch on the gate side (with
+  its gate at ENB) added about 70 mV to V_C at tt and collapsed VTOP; an NMOS switch on EN at the
+  keep's source does not.
+- Cause: a keep fills its MIM in about 0.5 pF x 0.2 V / 2 nA = 50 us, which is the plan's reason for
+  a SETTLE path (design review R12). And the V_C nodes cannot be made fast instead: a keep node's
+  noise is about 4 q (n U_t)^2 / I per hertz, so its pole must sit well below the threshold's
+  high-pass corner (about 40 kHz), a C/gm of several microseconds (0.25-0.5 pF at about 2 nA); a
+  quiet gate with no MIM would put roughly 0.4-0.8 mV rms per node at the preamp's input (estimate).
+  With the nodes slow while listening, the SETTLE path has to land within 5 % of V_C (1-2 mV at
+  ff_hot), so it must be exact: a matched feed and keep at the keep's density switched in while
+  SETTLE is high, about three MOS a node (an estimate of about 55 MOS in all, not built).
+- Fix: none yet; the first cut is the one being drawn.
+
+## Offset bench: three ff_hot samples gave no value
+- What: in the CI run of bde0f11, offset_3sigma failed outright: at ff_hot samples 23, 37 and 40 the
+  comparator's OUT was high from the start and never fell, so neither trip was found.
+- Cause: the bench, not the circuit. The ramp rides on ENV, and THR sits below ENV by R_f times the
+  current that leaks from THR (5.2 mV at ff_hot in sample 23), so on the pins the +-10 mV ramp spanned
+  about -4.8 to +15 mV; these samples trip near -5.4 mV, below the ramp's start. Drawn anew with the
+  threshold's larger C_f, the extracted netlist's device order changed and with it the mismatch
+  draws, which brought such samples in. Rerun by hand with a ramp from -40 mV, sample 23 read
+  vos_mv -5.45 mV.
+- Fix: the ramp spans +-20 mV at 2 mV/us (the same run length); against 1 mV/us it moves vos_mv by at
+  most 0.05 mV (four ff_hot samples rerun by hand). `signoff sim ... offset --corner ff_hot`: every
+  one of the 40 samples gives a value, 3 sigma -9.62 mV.
