@@ -448,8 +448,10 @@ Each entry: what failed, the cause, the fix. Newest last.
   gates driven from the main chain's copies while the chains' nodes still differed drifted ENV for
   30 us (R1-R3 tied to A1, V1, A2 while SETTLE is high fixed it); the sinks and the followers' PMOS
   switches leaked more than a keep's feed at ff_hot (the switches moved to the source side).
-- Fix: open. The cell and its bench are on the branch, its layout is being drawn there; the step at
-  the hot corners, ENV's rest at ff_hot, the V_C settling and the device count are the open items.
+- Fix: open. The cell, its bench and its layout are on the branch (drawn: DRC, LVS and the drawn
+  cell's row pass, the extracted -30 dBm step 80.0 / 62.8 / 61.7 mV at tt / ss_cold / ff_hot on its
+  configuration's bench); the step at every corner, ENV's rest at ff_hot, the V_C settling and the
+  device count are the open items.
 
 ## Detector headroom: a lean cut without a SETTLE path, not kept
 - What: the first cut without its SETTLE machinery (41 MOS, 13 MIM; each V_C node a feed, a keep and
