@@ -474,9 +474,9 @@ Each entry: what failed, the cause, the fix. Newest last.
   comparator's OUT was high from the start and never fell, so neither trip was found.
 - Cause: the bench, not the circuit. The ramp rides on ENV, and THR sits below ENV by R_f times the
   current that leaks from THR (5.2 mV at ff_hot in sample 23), so on the pins the +-10 mV ramp spanned
-  about -4.8 to +15 mV; these samples trip near -5.4 mV, below the ramp's start. Drawn anew with the
-  threshold's larger C_f, the extracted netlist's device order changed and with it the mismatch
-  draws, which brought such samples in. Rerun by hand with a ramp from -40 mV, sample 23 read
+  about -4.8 to +15 mV; these samples trip near -5.4 mV, below the ramp's start. Why such samples
+  came in with this run was not traced (the threshold was drawn anew with its larger C_f; a change in
+  the mismatch draws is a guess, not checked). Rerun by hand with a ramp from -40 mV, sample 23 read
   vos_mv -5.45 mV.
 - Fix: the ramp spans +-20 mV at 2 mV/us (the same run length); against 1 mV/us it moves vos_mv by at
   most 0.05 mV (four ff_hot samples rerun by hand). `signoff sim ... offset --corner ff_hot`: every
