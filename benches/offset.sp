@@ -45,7 +45,7 @@ XBS settle 0 vddd 0 sg13g2_buf_1
 Vemf emf 0 0
 Xboard emf RFIN VDDA 0 nunok_board
 XBIAS VDDA 0 EN IBD IBT IBP IBC nunok_bias
-XDET RFIN ENV IBD VDDA 0 EN nunok_detector
+XDET RFIN ENV IBD VDDA 0 EN settle nunok_detector
 XTHR ENV SIG INN IBT settle EN VDDA 0 nunok_threshold
 * the ramp on ENV's level
 VS SRC ENV PWL(0 {-va} {th} {-va} {th+tw} {va} {th+2*tw} {-va})

@@ -32,7 +32,7 @@ Vib_det ibd ib_det 0
 Vib_thr ibt ib_thr 0
 Vib_pre ibp ib_pre 0
 Vib_cmp ibc ib_cmp 0
-xdet  RFIN ENV ibd vd_det VSSA EN nunok_detector
+xdet  RFIN ENV ibd vd_det VSSA EN SETTLE nunok_detector
 xthr  ENV SIG THR ibt SETTLE EN vd_thr VSSA nunok_threshold
 xpre  SIG THR OUTP OUTN ibp vd_pre VSSA nunok_preamp
 xcmp  OUTP OUTN CMP ibc EN vd_cmp VSSA nunok_comparator

@@ -12,7 +12,7 @@
 
 .subckt nunok_afe RFIN CMP EN SETTLE VDDA VSSA
 xbias VDDA VSSA EN ib_det ib_thr ib_pre ib_cmp nunok_bias
-xdet  RFIN ENV ib_det VDDA VSSA EN nunok_detector
+xdet  RFIN ENV ib_det VDDA VSSA EN SETTLE nunok_detector
 xthr  ENV SIG THR ib_thr SETTLE EN VDDA VSSA nunok_threshold
 xpre  SIG THR OUTP OUTN ib_pre VDDA VSSA nunok_preamp
 xcmp  OUTP OUTN CMP ib_cmp EN VDDA VSSA nunok_comparator

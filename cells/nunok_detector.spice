@@ -1,86 +1,201 @@
 * nunok_detector: two-stage subthreshold NMOS rectifier-doubler for the 433.92 MHz OOK
 * wake-up receiver. RFIN's DC is 0 V through the board's series inductor.
-* ENV rises with signal; the chain VTOP -> a1 -> V1 -> a2 -> ENV carries the ENV sink's
-* current; a scaled replica chain VTOP -> VREF sets ENV's rest to about VREF.
-* Headroom: the four stacked junctions need VTOP ~0.98 V at tt but ~1.3 V at ss_cold (0 C, ss,
-* VREF 0.24 V), more than 1.08 V gives, so at ss_cold the top source runs out of Vds and the chain
-* carries ~30-40 nA (doc/failures.md: three attempts; the row is pending). Start-up there is still
-* quick: the booster below lifts VTOP to the rail and ENV settles within ~2 us.
+* ENV rises with signal; the chain VTOP -> A1 -> V1 -> A2 -> ENV carries the ENV sink's
+* current; a 1/7 replica chain VTOP -> R1 -> R2 -> R3 -> VREF sets ENV's rest to VREF.
+* Headroom (the plan's "Detector headroom"): each junction's gate is held V_C above its drain,
+* V_C being the Vgs of a keep replica (a diode from the gate to the junction's drain, switched out
+* with EN low) at about 1/20 to 1/25 of the junction's current density, so each junction drops
+* about U_t ln(rho), 87-96 mV at ss_cold, whatever its threshold and body effect. G1 (D1 and R1 both
+* drain into VTOP) is shared by the two chains, so its noise moves both alike. G2-G4 (main) and
+* H2-H4 (replica chain) each sit on a 0.5 pF MIM from the junction's drain, kept by a ~2 nA replica.
+* SETTLE: while it is high after EN rises, the replica chain's nodes are tied to the main chain's
+* and each V_C node is driven by an NMOS follower from a copy stack of its level (a copy at ~9x
+* the keep's density under a level diode, the follower at ~9x the level diode's density, so the
+* two ln shifts cancel) against a sink; neither puts current into the chains. The copy stacks run
+* all the time, so SETTLE's fall moves no chain current: their current into A1, V1 and A2 and the
+* keeps' into R1, R2 and R3 load the two chains near their 7:1 ratio.
 * Strong signals: a clamp from ENV into VREF (XMCL) compresses the -10 dBm envelope (review R3).
-* EN = 0: IB gate to VDDA (every PMOS off), ENV clamped to VSSA, VTOP left to the chains.
+* EN = 0: IB gate to VDDA (every PMOS off), ENV clamped to VSSA, VTOP and G1 left to float, the
+* keep replicas switched out so that the MIMs keep V_C through short power-downs.
+* Figures: benches/blocks/detector.sp (schematic) at ss_cold, tt, ss_hot and ff_hot.
 * Junction areas: as = ad = W*0.29u, ps = pd = 2*(W+0.29u).
-.subckt nunok_detector RFIN ENV IB VDDA VSSA EN
+.subckt nunok_detector RFIN ENV IB VDDA VSSA EN SETTLE
 
-* ---- enable: ENB = not EN (static CMOS, no current when settled)
+* enable: ENB = not EN (static CMOS, no current when settled)
 XMIP ENB EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMIN ENB EN VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* SETTLE -> SB: SB high while listening. Small devices: with EN low SETTLE is high, so XSIN's
+* gate sits at VDDD and leaks by its area (0.075 um2)
+XSIP SB SETTLE VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XSIN SB SETTLE VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
-* ---- bias: diode PMOS takes the bias block's 25 nA; long L for mirror matching
+* bias: diode PMOS takes the bias block's 25 nA; long L for mirror matching
 XMP0 IB IB VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* EN's rise kicks the IB line down through 96 fF (ENB falls): the line carries ~35 um2 of PMOS
+* gate, which the bias's 25 nA alone took ~4 us to pull down at ss_cold; with the kick the chain
+* is up ~0.5 us after EN
+XCK IB ENB cap_cmim w=8u l=8u
 * EN = 0 pulls the mirror gate to VDDA so every PMOS branch is off
 XMPOFF IB EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-* top source: 8 x 25 nA = 200 nA = I_main (175) + I_rep (25)
-XMPT VTOP IB VDDA VDDA sg13_lv_pmos w=1u l=2u m=8 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* VTOP holds the chain's top while ENV moves. Its settling time constant is C(VTOP) x
-* ~1.3 MOhm (five replica junctions at 125 nA of loop current), so it is kept small
-* (0.8 pF, ~1 us); the ~20 fC the coupling caps draw at a mark's start sags it ~20 mV.
+* top source: 7 x 25 nA = 175 nA; G1's replica adds its 25 nA into VTOP, so VTOP takes 200 nA
+XMPT VTOP IB VDDA VDDA sg13_lv_pmos w=1u l=2u m=7 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* VTOP holds the chain's top while ENV moves; the ~20 fC the coupling caps draw at a mark's
+* start sags it ~20 mV
 XCTOP VTOP VSSA cap_cmim w=23u l=23u
-* EN = 0: VTOP is not clamped. Clamped to VSSA, it put the whole supply across the start-up
-* follower MBST (gate at VSSA, W/L 4), whose leakage was ~10 nA at ff_hot; floating, VTOP rises
-* until the chains carry that leakage, MBST's Vgs goes negative and the leak stops by itself.
 
-* ---- main chain, 175 nA: 7 x the replica's 2u/0.5u unit (same geometry, so the same
-* drop at the same density); wide and short for low drop (headroom at 1.08 V)
+* main chain: 7 x the replica chain's 2u/0.5u unit (same geometry, so the same drop at the
+* same density); gates held V_C above the drains
 XCC1 RFIN A1 cap_cmim w=8.2u l=8.2u
-XD1 VTOP VTOP A1 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XD2 A1 A1 V1 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* CH1 holds V1, stage two's reference, against the RF that D2's and D3's capacitances couple in:
-* 54 fF (was 13.5 fF) raised the -30 dBm step at tt from 115 to 129 mV
+XD1 VTOP G1 A1 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XD2 A1 G2 V1 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* CH1 holds V1, stage two's reference, against the RF that D2's and D3's capacitances couple in
 XCH1 V1 VSSA cap_cmim w=6u l=6u
 XCC2 RFIN A2 cap_cmim w=8.2u l=8.2u
-XD3 V1 V1 A2 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XD4 A2 A2 ENV VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XD3 V1 G3 A2 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XD4 A2 G4 ENV VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* ---- replica, 25 nA: same current density (W/5), ends on the VREF diode
-XR1 VTOP VTOP R1 VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XR2 R1 R1 R2 VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XR3 R2 R2 R3 VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XR4 R3 R3 VREF VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMR VREF VREF VSSA VSSA sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* replica chain, 1/7: one unit a junction, each (but R1, which shares G1) on its own V_C node;
+* VREF's diode W/L 1: lower than the first cut's 1u/4u by ~25 mV, which gives the level-2 copy
+* stack room at ss_cold (ENV 0.21 V there) and keeps ENV's rest near 0.1 V at ff_hot
+XR1 VTOP G1 R1 VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XR2 R1 H2 R2 VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XR3 R2 H3 R3 VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XR4 R3 H4 VREF VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMR VREF VREF VSSA VSSA sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * ENV sink: 6 x the VREF diode = 150 nA (the threshold draws a further 25 nA from ENV);
-* ENV's fall is this current slewing ENV, Cc2, V1 and Cc1's share of charge (~0.3 pF)
-XMS ENV VREF VSSA VSSA sg13_lv_nmos w=1u l=4u m=6 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* ---- start-up boost: after EN rises the chain's caps (CTOP, Cc1, Cc2, ~1 pC) would take
-* ~7 us on 150 nA. A comparator on the replica's current runs a PMOS booster: MPJ sources 25 nA
-* into BG, MNB (2 x the VREF diode) sinks twice the replica's current, so BG is high, H low and
-* the booster on until the replica carries 12.5 nA (VTOP ~0.1 V short of its rest); then BG
-* falls and the booster is off (at rest MNB sinks 50 nA against 25: BG ~20 mV). The earlier EN-kicked
-* NMOS follower could lift VTOP only to ~0.6 V at ss_cold (its gate is at most VDDA).
-* Static cost: MPJ's 25 nA. At ss_cold, where the chain cannot reach its current, the
-* booster stays on and VTOP sits at the rail.
-XMPJ BG IB VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMNB BG VREF VSSA VSSA sg13_lv_nmos w=1u l=4u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* BG -> H inverter: L = 1u keeps its crowbar current small while BG crosses
-XBIP H BG VDDA VDDA sg13_lv_pmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XBIN H BG VSSA VSSA sg13_lv_nmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* booster: W/L 1, a few microamps into CTOP at start-up, so VTOP rises at ~2-3 V/us
-XMPBST VTOP H VDDA VDDA sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* EN = 0 holds BG at VSSA, so H is high and the booster off in power-down
+* ENV's fall is this current slewing ENV, Cc2, V1 and Cc1's share of charge
+XMS ENV VREF VSSA VSSA sg13_lv_nmos w=2u l=2u m=6 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* G1: quiet (both its junctions drain into VTOP): a 23-unit replica at the keep density fed by one
+* IB unit (25 nA into VTOP, in place of the top source's eighth unit) keeps it with a time constant
+* of ~0.5 us, so it needs no follower; 0.3 pF to VTOP holds it against D1's Cgs to A1
+XFG1 G1 IB VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XCG1 G1 VTOP cap_cmim w=14.1u l=14.1u
+XKS1 G1 ENB K1 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XK1 K1 G1 VTOP VSSA sg13_lv_nmos w=2u l=0.5u m=23 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* start-up booster: an NMOS follower from VDDA into G1 while BG is high (below); G1 pulls VTOP
+* up through its replica, and the follower cannot lift G1 past VDDA less its threshold (the first
+* cut's PMOS booster on VTOP took VTOP and G1 to the rail, where the chain locked up)
+XBG1 VDDA BG G1 VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* V_C nodes on MIMs: 0.5 pF (18.3 um square) on the main gates, ~10x the gate's other
+* capacitance (junction, replica, follower and sink, ~45 fF), and large enough for the noise
+* budget (kT/C each: 71 uV rms of all at the preamp input at ss_cold, 73 uV at tt); the
+* replica chain's 21 fF more, for the six units of junction gate it lacks, so every node has the
+* same C/I. Each keep:
+* feed 0.3u/7.2u from the IB line (2.2-3.3 nA over the corners; 0.3u wide like the copy feeds, so
+* their ratio holds within 4 %), a PMOS switch 1u/0.13u (off with EN low, so the MIM keeps V_C;
+* wide enough to pass the keep at ff_hot, where G4 sits near 0.2 V) and a 2-unit replica
+XCG2 G2 A1 cap_cmim w=18.26u l=18.26u
+XFG2 G2 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XKS2 G2 ENB K2 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XK2 K2 G2 A1 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XCG3 G3 V1 cap_cmim w=18.26u l=18.26u
+XFG3 G3 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XKS3 G3 ENB K3 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XK3 K3 G3 V1 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XCG4 G4 A2 cap_cmim w=18.26u l=18.26u
+XFG4 G4 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XKS4 G4 ENB K4 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XK4 K4 G4 A2 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XCH2 H2 R1 cap_cmim w=18.64u l=18.64u
+XFH2 H2 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XKS5 H2 ENB K5 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XK5 K5 H2 R1 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XCH3 H3 R2 cap_cmim w=18.64u l=18.64u
+XFH3 H3 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XKS6 H3 ENB K6 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XK6 K6 H3 R2 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XCH4 H4 R3 cap_cmim w=18.64u l=18.64u
+XFH4 H4 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XKS7 H4 ENB K7 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XK7 K7 H4 R3 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* copy stacks, one a level, always on: feed 0.3u/1.2u (~6-12 nA) into U, level diode (4 units of
+* 1u/0.5u) U -> P, copy (1 unit, ~9x the keep's density) P -> the main chain's node, so U is that
+* node plus V_C plus ln(9) n U_t plus a level-diode drop; always on, since a copy current that
+* stopped with SETTLE moved ENV by ~0.7 mV a nanoamp
+XFU2 U2 IB VDDA VDDA sg13_lv_pmos w=0.3u l=1.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN2 U2 U2 P2 VSSA sg13_lv_nmos w=1u l=0.5u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XC2 P2 P2 A1 VSSA sg13_lv_nmos w=2u l=0.5u m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XFU3 U3 IB VDDA VDDA sg13_lv_pmos w=0.3u l=1.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN3 U3 U3 P3 VSSA sg13_lv_nmos w=1u l=0.5u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XC3 P3 P3 V1 VSSA sg13_lv_nmos w=2u l=0.5u m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XFU4 U4 IB VDDA VDDA sg13_lv_pmos w=0.3u l=1.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN4 U4 U4 P4 VSSA sg13_lv_nmos w=1u l=0.5u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XC4 P4 P4 A2 VSSA sg13_lv_nmos w=2u l=0.5u m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* followers (SETTLE): 2 units of 1u/0.5u at ~9x the level diode's density (the sink's 4.5 x IB's
+* 0.3u/0.6u copy), so the gate lands near the drain node plus V_C; each reaches its node through
+* a transmission gate on while SETTLE is high (off, the follower's source floats and nothing leaks
+* into the node: a PMOS drain switch leaked ~nA through the follower at ff_hot and an NMOS-only
+* switch could not pass the level-2 current at ss_cold); each sink (9 x 0.3u/4u) in series with
+* an NMOS switch on SETTLE: alone, with its gate at VSSA, it leaked 11.8 nA at ff_hot, more than
+* the keep's feed, and the V_C nodes fell below their drains
+XYG2 VDDA U2 SG2 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XWG2 SG2 SETTLE G2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XVG2 SG2 SB G2 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZG2 G2 NS ZG2 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XQG2 ZG2 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYH2 VDDA U2 SH2 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XWH2 SH2 SETTLE H2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XVH2 SH2 SB H2 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZH2 H2 NS ZH2 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XQH2 ZH2 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYG3 VDDA U3 SG3 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XWG3 SG3 SETTLE G3 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XVG3 SG3 SB G3 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZG3 G3 NS ZG3 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XQG3 ZG3 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYH3 VDDA U3 SH3 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XWH3 SH3 SETTLE H3 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XVH3 SH3 SB H3 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZH3 H3 NS ZH3 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XQH3 ZH3 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYG4 VDDA U4 SG4 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XWG4 SG4 SETTLE G4 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XVG4 SG4 SB G4 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZG4 G4 NS ZG4 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XQG4 ZG4 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYH4 VDDA U4 SH4 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XWH4 SH4 SETTLE H4 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XVH4 SH4 SB H4 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZH4 H4 NS ZH4 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XQH4 ZH4 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* while SETTLE is high the replica chain's nodes are tied to the main chain's (they sit at the
+* same voltages at rest), so one copy stack a level serves both chains' gates
+XTR1 R1 SETTLE A1 VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XTR2 R2 SETTLE V1 VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XTR3 R3 SETTLE A2 VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* the sinks' line: a 0.3u/0.6u copy of IB (through a switch on while SETTLE is high) into a
+* 2-unit 0.3u/4u diode, each sink 9 units; SB high pulls the line to VSSA
+XNSF NSA IB VDDA VDDA sg13_lv_pmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XNSS NS SB NSA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XNSD NS NS VSSA VSSA sg13_lv_nmos w=0.3u l=4u m=2 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XNSO NS SB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* start-up boost: a comparator on the replica's current drives XBG1: MPJ sources 25 nA into BG,
+* MNB (2 x the VREF diode) sinks twice the replica's current, so BG is high until the replica
+* carries 12.5 nA. MPJ runs only while SETTLE is high (XMPJS), after which MNB holds BG at VSSA
+* (saves its 25 nA while listening).
+XMPJS BGA SB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMPJ BG IB BGA VDDA sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMNB BG VREF VSSA VSSA sg13_lv_nmos w=2u l=2u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* EN = 0 holds BG at VSSA, so the booster is off in power-down
 XMBC BG ENB VSSA VSSA sg13_lv_nmos w=0.15u l=2u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-* ENV clamp (review R3): a diode from ENV into the VREF diode. At rest ENV = VREF, so it is off;
-* a strong mark lifts ENV one replica junction above rest and its current raises VREF, which the
-* six-unit sink multiplies: a -10 dBm mark at tt peaks at 0.68 V, not 1.0 V, and falls to
-* mid-step in 138 ns, not 314 ns. W/L 0.5/1 (1/8 of a replica unit) keeps the -30 dBm step:
-* 123 mV at tt against 129 without it, 66 mV at ff_hot (96), where the junctions are lowest.
-XMCL ENV ENV VREF VSSA sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* ENV clamp (review R3): two diodes in series from ENV into the VREF diode; off at rest (ENV = VREF).
+* One diode (the first cut) took the ff_hot -30 dBm step from 96 to 66 mV; two need about twice
+* the lift before they conduct
+XMCL ENV ENV CL VSSA sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMCM CL CL VREF VSSA sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * EN = 0 clamps ENV to VSSA
 XMCE ENV ENB VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* ---- limiter at RFIN: antiparallel wide short NMOS diodes, ~0.5 mA at 0.4 V
+* limiter at RFIN: antiparallel wide short NMOS diodes, ~0.5 mA at 0.4 V
 XML1 RFIN RFIN VSSA VSSA sg13_lv_nmos w=40u l=0.13u as=11.6p ad=11.6p ps=80.6u pd=80.6u
 XML2 VSSA VSSA RFIN VSSA sg13_lv_nmos w=40u l=0.13u as=11.6p ad=11.6p ps=80.6u pd=80.6u
-* ---- input tuning C: brings RFIN to ~0.8 pF so the board's L gives loaded Q ~7 (the 0.27 pF
-* of ESD, pad and detector alone would give Q ~14, too sharp for +10 % C); Q 7 rather than 6
-* because the node at +10 % C is still larger (7 x 0.75 against 6 x 0.79 EMF)
-XCTUNE RFIN VSSA cap_cmim w=18u l=18u
+* input tuning C: brings RFIN to ~0.8 pF so the board's L gives loaded Q ~7; 17.76 um (was 18 um)
+* so that the detector's RFIN capacitance at tt is the first cut's 617 fF, on which the board's L
+* is centred
+XCTUNE RFIN VSSA cap_cmim w=17.76u l=17.76u
 .ends nunok_detector

@@ -7,7 +7,8 @@
 * failed), IB_PRE the preamp (diode
 * PMOS 2u/2u, tail of 12 units and reference copy on its gate), IB_CMP the comparator (diode PMOS
 * 2u/2u, two tails of 3 units and the hysteresis source on its gate). The preamp sits on SIG and THR
-* and drives the comparator, whose OUT drives one kit buffer. SETTLE low.
+* and drives the comparator, whose OUT drives one kit buffer. The threshold's SETTLE low; the
+* detector's SETTLE from a kit buffer at the logic's timing (high until 5.25 us after EN rises).
 * Prints ib_det_na, ib_thr_na, ib_pre_na, ib_cmp_na (copy A, EN high, 13-14 us); idd_na (the bias's
 * VDDA current alone), idd_all_na (idd_na plus the four outputs); off_na (the bias's VDDA with EN
 * low, 26-30 us), off_all_na (off_na plus the four blocks' supply with EN low); settle_en_us (after
@@ -43,7 +44,11 @@ VMA1 lda1 iba1 0
 VMA2 lda2 iba2 0
 VMA3 lda3 iba3 0
 VMA4 lda4 iba4 0
-XDA 0 enva lda1 vddla 0 ena nunok_detector
+* the detector's SETTLE from a kit buffer at the logic's timing: high until 42 clock cycles (5.25 us)
+* after EN rises, high again once EN falls
+VSTA sta_l 0 PWL(0 {vdd} {2u + 42*125n} {vdd} {2u + 42*125n + 2n} 0 14u 0 {14u + 2n} {vdd})
+XSTA sta sta_l vddla 0 sg13g2_buf_1
+XDA 0 enva lda1 vddla 0 ena sta nunok_detector
 XTA enva siga thra lda2 0 ena vddla 0 nunok_threshold
 XPA siga thra opa ona lda3 vddla 0 nunok_preamp
 XCA opa ona cmpa lda4 ena vddla 0 nunok_comparator
@@ -59,7 +64,10 @@ VMB1 ldb1 ibb1 0
 VMB2 ldb2 ibb2 0
 VMB3 ldb3 ibb3 0
 VMB4 ldb4 ibb4 0
-XDB 0 envb ldb1 vddb 0 enb nunok_detector
+* the detector's SETTLE: a kit buffer on the ramping supply, high until 42 cycles after the ramp ends
+VSTB stb_l 0 PWL(0 0 1u 0 11u {vdd} {11u + 42*125n} {vdd} {11u + 42*125n + 2n} 0)
+XSTB stb stb_l vddb 0 sg13g2_buf_1
+XDB 0 envb ldb1 vddb 0 enb stb nunok_detector
 XTB envb sigb thrb ldb2 0 enb vddb 0 nunok_threshold
 XPB sigb thrb opb onb ldb3 vddb 0 nunok_preamp
 XCB opb onb cmpb ldb4 enb vddb 0 nunok_comparator
@@ -73,7 +81,9 @@ VMC1 ldc1 ibc1 0
 VMC2 ldc2 ibc2 0
 VMC3 ldc3 ibc3 0
 VMC4 ldc4 ibc4 0
-XDC 0 envc ldc1 vddc 0 enc nunok_detector
+* the detector's SETTLE as copy B's, its buffer on this copy's supply
+XSTC stc stb_l vddc 0 sg13g2_buf_1
+XDC 0 envc ldc1 vddc 0 enc stc nunok_detector
 XTC envc sigc thrc ldc2 0 enc vddc 0 nunok_threshold
 XPC sigc thrc opc onc ldc3 vddc 0 nunok_preamp
 XCC opc onc cmpc ldc4 enc vddc 0 nunok_comparator

@@ -48,7 +48,7 @@ Vemf emf 0 pwl(0 0 {ton} 0 {ton+5n} {vemf} {ton+tmark} {vemf} {ton+tmark+5n} 0)
 Xboard emf rfin vdda 0 nunok_board
 * the core's blocks but the comparator (it does not load ENV): bias, detector, threshold, preamp
 xbias vdda 0 en ib_det ib_thr ib_pre ib_cmp nunok_bias
-xdet  rfin env ib_det vdda 0 en nunok_detector
+xdet  rfin env ib_det vdda 0 en settle nunok_detector
 xthr  env sig thr ib_thr settle en vdda 0 nunok_threshold
 xpre  sig thr outp outn ib_pre vdda 0 nunok_preamp
 * the comparator's IB line and the preamp's outputs loaded as in the core: a diode PMOS for the

@@ -28,7 +28,7 @@ XDpos vdda rfin 0 diodevdd_2kv
 XDneg vdda rfin 0 diodevss_2kv
 Cpad rfin 0 100f
 xbias vdda 0 en ib_det ib_thr ib_pre ib_cmp nunok_bias
-xdet  rfin env ib_det vdda 0 en nunok_detector
+xdet  rfin env ib_det vdda 0 en settle nunok_detector
 xthr  env sig thr ib_thr settle en vdda 0 nunok_threshold
 xpre  sig thr_pin outp outn ib_pre vdda 0 nunok_preamp
 XLC ib_cmp ib_cmp vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
