@@ -4,11 +4,14 @@
 * is seen (design review R8):
 *   A: full supply, EN rises at 1 us (through 1 kohm, 5 ns edge);
 *   B: EN tied high to the supply, which ramps 0 -> vdd over 10 us from 1 us.
+*   C: full supply, EN high and SETTLE low from the start: its operating point at t = 0 is the
+*      listening operating point that copy A's ENV and V_C nodes are judged against.
 * SETTLE comes from a kit buffer at the logic's timing after EN rises (B: after the ramp ends).
 * scripts/startup_post.py reads the waveforms and prints settle_us (the worse of A from EN's rise and
 * B from the ramp's end: the last time any IB_* is outside +-5 % of its final value), settle_en_us,
-* settle_ramp_us, env_settle_us (A: ENV within 5 mV of its final rest), the final IB_* of A in nA, each
-* block's final current in nA, and the start-up current of B once settled.
+* settle_ramp_us, env_settle_us (A: ENV within 5 mV of C's ENV at its operating point), vc_settle_us
+* (A: every detector V_C, a junction's gate less its drain, within 5 % of C's), the final IB_* of A in
+* nA, each block's final current in nA, and the start-up current of B once settled.
 * KLU, ngspice's other sparse solver: a quiet run took the same time points as with the default
 * solver, and a tt frame gave the same ENV step, marks and WAKE time (to 1e-6), in 10-20 % less CPU
 * time; no .noise runs here (KLU breaks it)
@@ -78,10 +81,23 @@ XBset_b set_b set_l_b vdda_b 0 sg13g2_buf_1
 Xb rfin_b cmp_b en_b set_b vdda_b vssa nunok_afe_probed
 XBcmp_b cmpb_b cmp_b vddd 0 sg13g2_buf_1
 
+* C: the listening operating point (EN high through 1 kohm, SETTLE low from its kit buffer)
+Vdda_c vdda_c 0 {vdd}
+Xboard_c emf rfin_c vdda_c vssa nunok_board
+Ven_c enp_c 0 {vddd}
+Ren_c enp_c en_c 1k
+Vset_c set_l_c 0 0
+XBset_c set_c set_l_c vddd 0 sg13g2_buf_1
+Xc rfin_c cmp_c en_c set_c vdda_c vssa nunok_afe_probed
+XBcmp_c cmpb_c cmp_c vddd 0 sg13g2_buf_1
+
 .control
-save i(v.xa.vib_det) i(v.xa.vib_thr) i(v.xa.vib_pre) i(v.xa.vib_cmp) i(v.xb.vib_det) i(v.xb.vib_thr) i(v.xb.vib_pre) i(v.xb.vib_cmp)
-+ i(v.xa.vbias) i(v.xa.vdet) i(v.xa.vthr) i(v.xa.vpre) i(v.xa.vcmp) i(v.xb.vbias) v(xa.env)
+* the detector's V_C nodes: each junction's gate and its drain (main chain G1-G4 over VTOP, A1, V1,
+* A2; replica chain H2-H4 over R1-R3), copy A's then copy C's
+save i(v.xa.vib_det) i(v.xa.vib_thr) i(v.xa.vib_pre) i(v.xa.vib_cmp) i(v.xb.vib_det) i(v.xb.vib_thr) i(v.xb.vib_pre) i(v.xb.vib_cmp) i(v.xa.vbias) i(v.xa.vdet) i(v.xa.vthr) i(v.xa.vpre) i(v.xa.vcmp) i(v.xb.vbias) v(xa.env) v(xc.env)
++ v(xa.xdet.g1) v(xa.xdet.vtop) v(xa.xdet.g2) v(xa.xdet.a1) v(xa.xdet.g3) v(xa.xdet.v1) v(xa.xdet.g4) v(xa.xdet.a2) v(xa.xdet.h2) v(xa.xdet.r1) v(xa.xdet.h3) v(xa.xdet.r2) v(xa.xdet.h4) v(xa.xdet.r3) v(xc.xdet.g1) v(xc.xdet.vtop) v(xc.xdet.g2) v(xc.xdet.a1) v(xc.xdet.g3) v(xc.xdet.v1) v(xc.xdet.g4) v(xc.xdet.a2) v(xc.xdet.h2) v(xc.xdet.r1) v(xc.xdet.h3) v(xc.xdet.r2) v(xc.xdet.h4) v(xc.xdet.r3)
 tran 5n 25u
-wrdata startup.txt i(v.xa.vib_det) i(v.xa.vib_thr) i(v.xa.vib_pre) i(v.xa.vib_cmp) i(v.xb.vib_det) i(v.xb.vib_thr) i(v.xb.vib_pre) i(v.xb.vib_cmp) i(v.xa.vbias) i(v.xa.vdet) i(v.xa.vthr) i(v.xa.vpre) i(v.xa.vcmp) i(v.xb.vbias) v(xa.env)
+wrdata startup.txt i(v.xa.vib_det) i(v.xa.vib_thr) i(v.xa.vib_pre) i(v.xa.vib_cmp) i(v.xb.vib_det) i(v.xb.vib_thr) i(v.xb.vib_pre) i(v.xb.vib_cmp) i(v.xa.vbias) i(v.xa.vdet) i(v.xa.vthr) i(v.xa.vpre) i(v.xa.vcmp) i(v.xb.vbias) v(xa.env) v(xc.env)
++ v(xa.xdet.g1) v(xa.xdet.vtop) v(xa.xdet.g2) v(xa.xdet.a1) v(xa.xdet.g3) v(xa.xdet.v1) v(xa.xdet.g4) v(xa.xdet.a2) v(xa.xdet.h2) v(xa.xdet.r1) v(xa.xdet.h3) v(xa.xdet.r2) v(xa.xdet.h4) v(xa.xdet.r3) v(xc.xdet.g1) v(xc.xdet.vtop) v(xc.xdet.g2) v(xc.xdet.a1) v(xc.xdet.g3) v(xc.xdet.v1) v(xc.xdet.g4) v(xc.xdet.a2) v(xc.xdet.h2) v(xc.xdet.r1) v(xc.xdet.h3) v(xc.xdet.r2) v(xc.xdet.h4) v(xc.xdet.r3)
 .endc
 .end

@@ -6,12 +6,17 @@ Reads startup.txt (ngspice wrdata: a time column before each vector) in $SIGNOFF
  8-12 copy A's block supply currents: bias, detector, threshold, preamp, comparator
  13   copy B's bias block supply current
  14   copy A's ENV
+ 15   copy C's ENV (EN high and SETTLE low from the start: at t = 0, the listening operating point)
+ 16-29 copy A's detector gate and drain pairs: G1 VTOP, G2 A1, G3 V1, G4 A2, H2 R1, H3 R2, H4 R3
+ 30-43 copy C's, the same
 A current is settled from the last time it is outside +-5 % of its final value (the mean of the
 last 2 us). The currents are first averaged over a sliding 100 ns window: a bias line's current
 also carries the charge that moves its drain capacitance when the node it feeds jumps (IB_THR's
 sink sits at SIG, which steps by a few mV when the SETTLE switch opens: a spike of a few ns); the
 window keeps that out of the DC current whose settling the row judges. Copy A is timed from EN's
-rise, copy B from the end of its supply ramp.
+rise, copy B from the end of its supply ramp. ENV and the V_C values (a junction's gate less its
+drain) of copy A are judged against copy C's at its operating point, not against A's own last
+microseconds: ENV within 5 mV, each V_C within 5 % (the plan's "Detector headroom").
 """
 import os
 import sys
@@ -46,8 +51,8 @@ def main():
     data = np.loadtxt(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.txt"))
     t = data[:, 0]
     vec = data[:, 1::2]
-    if vec.shape[1] != 15:
-        sys.exit(f"startup.txt: expected 15 vectors, found {vec.shape[1]}")
+    if vec.shape[1] != 44:
+        sys.exit(f"startup.txt: expected 44 vectors, found {vec.shape[1]}")
     names = ["det", "thr", "pre", "cmp"]
     a = [settled_after(t, np.abs(vec[:, k]), T_EN) for k in range(4)]
     b = [settled_after(t, np.abs(vec[:, 4 + k]), T_EN + T_RAMP) for k in range(4)]
@@ -63,10 +68,23 @@ def main():
         print(f"idd_{name}_na = {vec[tail, 8 + k].mean() * 1e9:.4f}")
     print(f"idd_bias_ramp_na = {vec[tail, 13].mean() * 1e9:.4f}")
     env = vec[:, 14]
-    rest = env[tail].mean()
+    rest = vec[0, 15]
     away = np.flatnonzero((np.abs(env - rest) > 5e-3) & (t >= T_EN))
     print(f"env_rest_v = {rest:.5f}")
+    print(f"env_end_v = {env[tail].mean():.5f}")
     print(f"env_settle_us = {((t[away[-1]] if away.size else T_EN) - T_EN) * 1e6:.4f}")
+    worst = 0.0
+    for k, name in enumerate(["g1", "g2", "g3", "g4", "h2", "h3", "h4"]):
+        vc = vec[:, 16 + 2 * k] - vec[:, 17 + 2 * k]
+        ref = vec[0, 30 + 2 * k] - vec[0, 31 + 2 * k]
+        if ref <= 0:
+            sys.exit(f"startup.txt: V_C of {name} at the operating point is {ref:.4f} V, not above its drain")
+        off = np.flatnonzero((np.abs(vc / ref - 1) > 0.05) & (t >= T_EN))
+        settle = (t[off[-1]] if off.size else T_EN) - T_EN
+        worst = max(worst, settle)
+        print(f"vc_{name}_mv = {ref * 1e3:.3f}")
+        print(f"vc_{name}_settle_us = {settle * 1e6:.4f}")
+    print(f"vc_settle_us = {worst * 1e6:.4f}")
 
 
 if __name__ == "__main__":

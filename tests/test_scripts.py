@@ -114,7 +114,19 @@ def test_startup_post():
     b = [rise(t, t_ramp_end, tau, -25e-9) for tau in (0.3e-6, 0.2e-6, 0.2e-6, 0.2e-6)]
     supplies = [np.full_like(t, -i) for i in (50e-9, 225e-9, 0.1e-9, 350e-9, 180e-9, 50e-9)]
     env = 0.16 * (1 - np.exp(-np.clip(t - t_en, 0, None) / 0.4e-6))
-    vectors = a + b + supplies + [env]
+    # copy C's ENV at the operating point: 0.16 V (copy A's ENV ends there too)
+    env_c = np.full_like(t, 0.16)
+    # copy A's detector gate and drain pairs: each drain rises like ENV; V_C (gate less drain) rises to
+    # 0.2 V with tau 0.5 us, one (H3) with tau 1 us: within 5 % after tau ln 20
+    pairs_a = []
+    for k in range(7):
+        drain = 0.5 + env
+        tau = 1.0e-6 if k == 5 else 0.5e-6
+        pairs_a += [drain + 0.2 * (1 - np.exp(-np.clip(t - t_en, 0, None) / tau)), drain]
+    pairs_c = []
+    for k in range(7):
+        pairs_c += [np.full_like(t, 0.86), np.full_like(t, 0.66)]
+    vectors = a + b + supplies + [env, env_c] + pairs_a + pairs_c
     ln20 = np.log(20)
     with tempfile.TemporaryDirectory() as d:
         wrdata(os.path.join(d, "startup.txt"), t, vectors)
@@ -130,10 +142,24 @@ def test_startup_post():
         check(abs(f.get("idd_det_na", 0) + 225.0) < 0.01, "startup_post: the detector's supply current, column 9")
         check(abs(f.get("env_settle_us", 0) - 0.4 * np.log(32)) < 0.02,
               f"startup_post: ENV within 5 mV of rest after {0.4 * np.log(32):.3f} us (read {f.get('env_settle_us')})")
+        check(abs(f.get("vc_settle_us", 0) - 1.0 * ln20) < 0.02,
+              f"startup_post: every V_C within 5 % after {1.0 * ln20:.3f} us, the slowest node (read {f.get('vc_settle_us')})")
+        check(abs(f.get("vc_g2_mv", 0) - 200.0) < 0.01, "startup_post: V_C of G2 at the operating point 200 mV")
+        # copy C's ENV 10 mV above where A's settles: A never comes within 5 mV, so ENV reads unsettled
+        wrdata(os.path.join(d, "startup.txt"), t, a + b + supplies + [env, env_c + 0.01] + pairs_a + pairs_c)
+        code, f = run("startup_post.py", d)
+        check(code == 0 and f.get("env_settle_us", 0) > 23,
+              f"startup_post: ENV judged against copy C's operating point, not its own end (read {f.get('env_settle_us')})")
+        # a V_C at the operating point not above its drain -> must fail
+        bad_c = list(pairs_c)
+        bad_c[2] = np.full_like(t, 0.6)
+        wrdata(os.path.join(d, "startup.txt"), t, a + b + supplies + [env, env_c] + pairs_a + bad_c)
+        code, _ = run("startup_post.py", d)
+        check(code != 0, "startup_post: a gate below its drain at the operating point fails")
         # one vector short -> must fail
         wrdata(os.path.join(d, "startup.txt"), t, vectors[:-1])
         code, _ = run("startup_post.py", d)
-        check(code != 0, "startup_post: a file with 14 vectors fails")
+        check(code != 0, "startup_post: a file with 43 vectors fails")
     check_bad_files("startup_post.py", "startup.txt")
 
 
