@@ -47,6 +47,7 @@ class Drawing:
         self.top = self.ly.create_cell(name)
         self.lines = {}    # net: [(layer, y, x1, x2)] horizontal lines that reach a trunk
         self.trunk_x = {}  # net: x of its Metal3 trunk
+        self.tracks = []   # (net, y, x of its first via, x of its last, local) for each row's Metal2 line
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.ly.layer(*layer)).insert(pya.DBox(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
@@ -87,8 +88,9 @@ class Drawing:
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return Shapes(self.ly, cell, trans)
 
-    def line(self, net, layer, y, x1, x2):
-        self.lines.setdefault(net, []).append((layer, y, min(x1, x2), max(x1, x2)))
+    def line(self, net, layer, y, x1, x2, w=None):
+        """A horizontal line of net at y that runs left to its trunk (w: its width, default the layer's)."""
+        self.lines.setdefault(net, []).append((layer, y, min(x1, x2), max(x1, x2), w))
 
     def trunks(self, order, x_right, ports=()):
         """Metal3 trunks left of x_right, one a net in order (None: a free slot); every collected line runs
@@ -99,11 +101,14 @@ class Drawing:
         for net, lines in self.lines.items():
             x = self.trunk_x[net]
             ys = []
-            for layer, y, x1, x2 in lines:
+            for layer, y, x1, x2, w in lines:
                 level = METALS.index(layer) + 1
-                w = 0.3 if layer == M1 else WIRE
+                w = w or (0.3 if layer == M1 else WIRE)
                 self.hwire(layer, x - 0.25, x2, y, w)
-                self.stack(x, y, level, 3)
+                if level <= 3:
+                    self.stack(x, y, level, 3)
+                else:
+                    self.stack(x, y, 3, level)
                 ys.append(y)
             lo, hi = min(ys) - 0.2, max(ys) + 0.2
             if hi - lo < 1.0:
@@ -258,7 +263,8 @@ def mos_row(d, units, x0, y0, well_net, gate_lines=None, above=(), below=(), tap
     shared = NET: the units on that gate (not the dummies) stand 0.21 um apart under one poly band,
     contacted left of the first of them; a strip on NET reaches the band's Metal2 line by a stub over
     its own channel (a diode).
-    tap_below = "given": the strip below is a neighbouring row's, drawn already.
+    tap_below = "given": the strip below is a neighbouring row's, drawn already; tap_above or tap_below =
+    "drawn": the caller draws that strip (at tap_hi, or where the tracks below end) across several rows.
     act_top and tap_hi put the tracks and the upper tap where a neighbouring row has them; tap_left
     starts the taps at a neighbouring row's end (their implant then has no notch); tap_line is the
     layer of the taps' lines to the trunks. local: nets whose track lines run only between their own
@@ -298,23 +304,28 @@ def mos_row(d, units, x0, y0, well_net, gate_lines=None, above=(), below=(), tap
         for k in range(n):
             d.box(CONT, first.act.left - 0.5, c0 + k * 0.34, first.act.left - 0.34, c0 + k * 0.34 + 0.16)
         band_pad = pya.DBox(um(first.act.left - 0.565), um(c0 - 0.05), um(first.act.left - 0.275), um(c0 + span + 0.05))
+        if band_pad.width() * band_pad.height() < 0.09:       # one contact (a short gate): widened for M1.d
+            band_pad = pya.DBox(um(first.act.left - 0.665), band_pad.bottom, band_pad.right, band_pad.top)
         d.box(M1, band_pad.left, band_pad.bottom, band_pad.right, band_pad.top)
         gy = gate_lines[shared]
         d.via(1, um(band_pad.center().x), gy)
     last = devs[-1]
     x_end = last.pad.right if last.pad else last.act.right + 0.18
     act_top = act_top or max(m.act.top for m in devs)
-    up = {net: um(act_top + 0.6 + TRACK * k) for k, net in enumerate(above) if net}
+    # a slot may be a tuple of nets that share one track (local nets of disjoint spans)
+    up = {net: um(act_top + 0.6 + TRACK * k) for k, slot in enumerate(above) if slot
+          for net in (slot if isinstance(slot, tuple) else (slot,))}
     if strip_line:
         up[strip_line[0]] = um(strip_line[1])
-    down = {net: um(y0 - 0.6 - TRACK * k) for k, net in enumerate(below) if net}
+    down = {net: um(y0 - 0.6 - TRACK * k) for k, slot in enumerate(below) if slot
+            for net in (slot if isinstance(slot, tuple) else (slot,))}
     tap_lo = um(y0 - TAP_GAP - TAP_H - TRACK * len(below))
     if tap_above and tap_hi is None:
         tap_hi = um(act_top + 0.6 + TRACK * len(above) + 0.1)
     tap_x1 = x0 - 0.3 if tap_left is None else tap_left
-    if tap_below and tap_below != "given":
+    if tap_below and tap_below not in ("given", "drawn"):
         tap(d, kind, tap_x1, x_end + 0.3, tap_lo, well_net, tap_line)
-    if tap_above:
+    if tap_above and tap_above != "drawn":
         tap(d, kind, tap_x1, x_end + 0.3, tap_hi, well_net, tap_line)
     used = {}                                   # (net, y): the rightmost via on that line
     first = {}                                  # (net, y): the leftmost, for local nets
@@ -373,6 +384,7 @@ def mos_row(d, units, x0, y0, well_net, gate_lines=None, above=(), below=(), tap
             d.via(1, gx, gy)
     # each line from the row's start (and on to its trunk) to its last via
     for (net, y), x_last in sorted(used.items()):
+        d.tracks.append((net, y, first[(net, y)], x_last, net in local))
         if net in local:
             d.hwire(M2, first[(net, y)] - 0.25, x_last + 0.25, y)
             continue
@@ -632,211 +644,402 @@ def top_via(d, x, y, stack_x, low):
     d.stack(stack_x, y, low, 5)
 
 
-def junctions(d, x0, y0, n, w, l):
-    """n columns of four turned w/l NMOS, each stacked on its neighbour's diffusion (the upper strip of
-    one is the lower strip of the next) with its gate on its lower strip: four junctions in series, from
-    the bottom strip to the top. The five strips run on as Metal1 bars through the columns' gaps, past the
-    gate pads (0.23 clear). Returns the columns (lists of Mos, bottom first) and the five strips' centre y."""
+def chain(d, x_rep, y0, w, l, n_main, pads):
+    """The rectifier's junctions: a replica column (its gates contacted on its left, towards the trunks) and
+    n_main columns right of it, each four turned w/l NMOS stacked on shared diffusion (the upper strip of
+    one is the lower strip of the next). Each level's gates in the main columns are one poly band across
+    them (the first level's from the replica on), contacted on the right of the columns in pads, a set of
+    (column, level) with the replica as column 0. Returns the columns (lists of Mos, bottom first; m.pad
+    is a contact's Metal1 pad or None), the five strips' centre y and the four gates' centre y."""
     cols = []
-    for c in range(n):
-        x = x0 + c * (w + GAP)
+    for c in range(n_main + 1):
+        x = x_rep + c * (w + GAP)
         col = []
         for k in range(4):
             y = y0 if not col else y0 + k * (col[0].d.bottom - col[0].s.bottom)
             m = Mos(d, "nmos", w, l, x, y)
-            m.pad = gate_pad(d, m, "bot")
+            m.pad = gate_pad(d, m, None, left=(c == 0)) if c == 0 or (c, k) in pads else None
             col.append(m)
         cols.append(col)
+    for k in range(4):
+        g1, g2 = cols[1][k].gate
+        d.box(POLY, cols[0 if k == 0 else 1][k].act.left, g1, cols[-1][k].act.right, g2)
     first = cols[0]
-    strips = [first[0].s] + [m.d for m in first]
-    for strip in strips:
-        d.box(M1, first[0].act.left, strip.bottom, cols[-1][0].act.right, strip.top)
-    return cols, [um((s.bottom + s.top) / 2) for s in strips]
+    strips = [um((s.bottom + s.top) / 2) for s in [first[0].s] + [m.d for m in first]]
+    gates = [um((m.gate[0] + m.gate[1]) / 2) for m in first]
+    return cols, strips, gates
+
+
+def seg_row(d, segments, y0, above, below, well, tap_below=True, taps_x=None):
+    """One row of devices in segments [(x0, units, shared, local)], each drawn by mos_row at the same Activ
+    bottom, with the same tracks (above, below) and tap strips, which are drawn here once across the row.
+    A slot of several local nets (a tuple in above or below) holds one net a segment. Returns the segments'
+    devices, the upper tap's Activ y and the row's x extent."""
+    act_top = um(y0 + max(mos_frame(d, u.model, u.w, u.l)[0] for _, units, _, _ in segments for u in units))
+    tap_hi = um(act_top + 0.6 + TRACK * len(above) + 0.1)
+    tap_lo = um(y0 - TAP_GAP - TAP_H - TRACK * len(below))
+    out, x1, x2 = [], None, None
+    for x0, units, shared, local in segments:
+        gl = {}
+        if shared:
+            lw = next(u for u in units if u.gate == shared)
+            gl[shared] = um(y0 + mos_frame(d, lw.model, lw.w, lw.l)[1])
+        devs, x_end, _, _ = mos_row(d, units, x0, y0, well, gl, above, below, tap_above="drawn",
+                                    tap_below="drawn" if tap_below else "given", act_top=act_top,
+                                    tap_hi=tap_hi, shared=shared, local=local)
+        out.append(devs)
+        x1 = x0 if x1 is None else min(x1, x0)
+        x2 = x_end if x2 is None else max(x2, x_end)
+    kind = "n" if segments[0][1][0].model == "pmos" else "p"
+    tx1, tx2 = taps_x or (x1 - 0.3, x2 + 0.3)
+    if tap_below:
+        tap(d, kind, tx1, tx2, tap_lo, well)
+    tap(d, kind, tx1, tx2, tap_hi, well)
+    return out, tap_hi, (x1, x2)
+
+
+def next_y0(tap_hi, below):
+    """The Activ bottom of a row whose lower tap is the strip at tap_hi."""
+    return um(tap_hi + TAP_H + TAP_GAP + TRACK * len(below))
 
 
 def detector():
     d = Drawing("nunok_detector")
-    # Sizes from cells/nunok_detector.spice (um), one finger a unit:
-    W_D, L_D = 2.0, 0.5                          # XD1..XD4 (7 units each), XR1..XR4
-    W_L, L_L = 40.0, 0.13                        # XML1, XML2: one finger each
-    W_J, L_J = 1.0, 4.0                          # XMR, XMS (6 units), XMNB (2 units)
-    W_T, L_T = 1.0, 2.0                          # XMP0, XMPT (8 units), XMPJ
-    C_TUNE, C_C, C_H, C_TOP = 18.0, 8.2, 6.0, 23.0   # sides of the square cap_cmim XCTUNE, XCC1/2, XCH1, XCTOP
-    # Floor plan, left to right over the bottom: the Metal3 trunks, the replica column, and the RF region in
-    # a substrate tap ring: the limiter along its bottom under a tap strip; over that the main chain's 7
-    # columns (VTOP, A1, V1, A2, ENV from the bottom strip up) under XCC1 and XCC2, then XCH1 and XCTUNE.
-    # XCC1's and XCC2's Metal5 bottom plates (A1, A2) come down by one via stack each onto a gate pad of
-    # A1 or A2, so A1 and A2 are a shared diffusion and a Metal1 bar each under their own plate: the least
-    # capacitance to ground there is (each fF at A1 or A2 costs step). V1 reaches XCH1's top plate at the
-    # chain's right end; ENV and VTOP leave at its left end on Metal2, over the ring, the replica's strips
-    # and on to their trunks. The RFIN plates are joined by a TopMetal1 bridge over XCH1 (TopMetal1 space
-    # 1.64 from XCH1's plate). Over the ring: the NMOS rows (VREF mirror and ENV sink; EN, clamp and
-    # booster-comparator devices), the PMOS rows (IB mirror, booster) and XCTOP, whose bottom plate
-    # shares XCTUNE's Metal5 (VSSA).
-    ORDER = ["ENV", "VSSA", "VREF", "VTOP", "VDDA", "ENB", "IB", "H", "EN"]   # ENV not beside VREF
-    x0 = 0.0                                     # the replica's and the core rows' start, right of the trunks
+    # Sizes from cells/nunok_detector.spice (um), one finger a unit (m = k drawn as k fingers, merged back by
+    # scripts/merge_fingers.py); the other devices' sizes stand in their rows below.
+    W_D, L_D = 2.0, 0.5          # the chains' unit: XD1..XD4 (7 each), XR1..XR4, XK1 (23), XK2..XK7 (2 each), XC2..4, XBG1
+    W_L, L_L = 40.0, 0.13        # XML1, XML2
+    # Floor plan. Bottom: the limiter between two substrate taps; over it the junctions, the replica column at
+    # the left (its gates contacted towards the trunks) beside the main chain's 7 columns; over them a band
+    # of three Metal2 lines (ENV, V1, G3). Over the band, the rows of the six V_C nodes' devices in slices,
+    # one a node (H2, G2, G4, H4, G3, H3 from the left; G2's and G4's over the columns where A1 and A2 rise):
+    # keeps, the copy stacks' diodes and copies; followers and the sinks' switches; the sinks; then in the
+    # n-well the feeds, keep switches and transmission gates' PMOS, the replica chain's band (R1..R3, H2..H4)
+    # and the bias and switch PMOS row; over the n-well the G1 keep row and the VREF mirror and logic row.
+    # The MIMs lie over the rows in three rows: XCG2, XCC1 over XCC2, XCG4 and XCTUNE at the bottom (XCG2
+    # and XCC1 on one Metal5 plate, A1; XCC2 and XCG4 on another, A2), then the replica chain's MIMs, XCG3
+    # and XCH1, then XCH4, XCG1, XCTOP and XCK.
+    # A1, A2, G2 and G4 have no trunk: each is one Metal3 riser from its junctions up through its slice's
+    # rows to its MIM (the drawing measured 80.0, 62.8, 61.7 mV of -30 dBm step at tt, ss_cold, ff_hot,
+    # 67.1, 54.0, 53.8 mV with the gates' Metal1 lines beside the strips and risers twice as long); the
+    # slices' own nodes (keep, follower source, sink switch, copy stack) are risers within their slice.
+    # XCG2 and XCG4 have their bottom plates on A1 and A2: the cell lists their top plates (first) on G2
+    # and G4, and LVS compares a MIM's plates in that order.
+    ORDER = ["VDDA", "EN", "ENB", "SB", "SETTLE", "NS", "NSA", "BGA", "BG", "IB", "K1", "CL",
+             "VTOP", "R1", "R2", "R3", "VREF", "G1", "H2", "H3", "H4", "V1", "G3", "ENV", "VSSA"]
+    x0 = 0.0
+    SW = 12.5                    # a slice's width
+    x_rep = 11.0                 # the replica column; the G2 slice starts 1.5 right of it
 
-    # replica: one column VTOP | XR1 | R1 | XR2 | R2 | XR3 | R3 | XR4 | VREF, the main chain's unit
+    # limiter: XML1 (VSSA | gate RFIN | RFIN) under XML2 (RFIN | gate VSSA | VSSA) on one RFIN diffusion,
+    # between the bottom tap and the tap under the junctions
     y_ring = 0.0
-    x_rl = x0 + 3.1                              # the ring's left wall, past the replica's gate pads
-    # the tap strip over the limiter, whose two fingers stand 2 L + 1.06 tall on their shared diffusion
-    y_div = um(y_ring + TAP_H + TAP_GAP + 2 * L_L + 1.06 + TAP_GAP)
-    yb = um(y_div + TAP_H + TAP_GAP)             # the chains' bottom
-    rep, rsy = junctions(d, x0 + 0.3, yb, 1, W_D, L_D)
-
-    # limiter: XML1 (VSSA | gate RFIN | RFIN) under XML2 (RFIN | gate VSSA | VSSA) on one RFIN diffusion
-    x_lim, y_lim = x_rl + 1.4, y_ring + TAP_H + TAP_GAP
+    x_lim, y_lim = 14.0, y_ring + TAP_H + TAP_GAP
     ml1 = Mos(d, "nmos", W_L, L_L, x_lim, y_lim)
     ml2 = Mos(d, "nmos", W_L, L_L, x_lim, y_lim + ml1.d.bottom - ml1.s.bottom)
-    gate_pad(d, ml1, "top")                      # RFIN, contacted at the right end
-    gate_pad(d, ml2, "top", left=True)           # VSSA, contacted at the left end
-    assert abs(ml2.act.top + TAP_GAP - y_div) < 0.01
-    y_rf = um((ml1.d.bottom + ml1.d.top) / 2)    # RFIN's strip
-    d.stack(x_lim + 0.3, y_rf, 1, 3)             # RFIN's label, at the strip's left end
+    gate_pad(d, ml1, "top")
+    gate_pad(d, ml2, "top", left=True)
+    y_div = um(ml2.act.top + TAP_GAP)
+    y_rf = um((ml1.d.bottom + ml1.d.top) / 2)
+    d.stack(x_lim + 0.3, y_rf, 1, 3)
     d.box(M3, x_lim + 0.05, y_rf - 0.3, x_lim + 0.55, y_rf + 0.3)
     d.label(M3, "RFIN", x_lim + 0.3, y_rf)
-
-    # main chain: 7 columns VTOP | XD1 | A1 | XD2 | V1 | XD3 | A2 | XD4 | ENV
-    cols, sy = junctions(d, x_rl + 1.0, yb, 7, W_D, L_D)
-    y_vtop, y_a1, y_v1, y_a2, y_env = sy
-    right = cols[-1][0].act.right
-    x_v1 = um(right + 0.9)                       # V1's via stack, past the last column's gate pads
-    xt = um(x_v1 + 0.8)                          # its TopVia1
-    d.box(M1, right, y_v1 - 0.08, x_v1 + 0.145, y_v1 + 0.08)
-    top_via(d, xt, y_v1, x_v1, 1)
-    # XCC2: RFIN / A2, its top plate 1.7 clear of V1's TopMetal1 pad (1.64 the least); XCC1: RFIN / A1, the
-    # two Metal5 bottom plates 0.3 apart
-    cc2 = Cap(d, C_C)
-    cc2.place(um(xt - 0.82 - 1.7 + cc2.inset - C_C), yb - 0.3)
-    cc1 = mim(d, C_C, um(cc2.metal5.left - 0.3 - cc2.margin - C_C), yb - 0.3)
-    # A1's and A2's plates down onto a gate pad of A1 (XD2, column 2) and of A2 (XD4, column 5)
-    for col, k in ((cols[1], 1), (cols[4], 3)):
-        pad = col[k].pad
-        d.stack(um(pad.center().x), um(pad.bottom + 0.335), 1, 5)
-    ch = Cap(d, C_H)                             # XCH1: V1 / VSSA, its plate reaching V1's pad and its
-    ch.place(um(xt + 0.31 + 0.29 + ch.margin), yb - 1.5)   # bottom plate 0.29 clear of V1's Metal5 island
-    d.box(TM1, xt, y_v1 - 0.82, ch.left + 1.0, y_v1 + 0.82)
-    # XCTUNE (RFIN / VSSA), its top plate down to the limiter's RFIN strip by a TopMetal1 tab
-    # its top plate 1.76 clear of XCH1's (1.64 the least), its bottom plate 0.22 clear of RFIN's Metal5 island
-    ct = Cap(d, C_TUNE)
-    ct.place(um(ch.plate.right + 1.76 - ct.inset), um(y_rf + 0.31 + 0.22 + ct.margin))
-    x_tv = ct.left + 7.0
-    top_via(d, x_tv, y_rf, x_tv + 0.8, 1)
-    d.box(TM1, x_tv - 0.82, y_rf, x_tv + 0.82, ct.bottom + 1.0)
-    # RFIN's plates joined over XCH1 (1.64 clear of its plate) and between XCC1 and XCC2
-    d.box(TM1, cc1.left + 1.0, cc1.plate.top - 1.7, ct.left + 1.0, cc1.plate.top)
-
-    # the ring and the strip over the limiter; XCTUNE's and XCH1's bottom plates (Metal5) to that strip
-    x_rw = um(max(ct.right + 0.3, ml1.act.right + 0.48 + 0.8))
-    y_top = um(ct.top + 0.3)
-    for y in (y_ring, y_div, y_top):
-        tap(d, "p", x_rl, x_rw + TAP_H, y)
-    for x in (x_rl, x_rw):
-        tap_v(d, x, y_ring + TAP_H, y_div)
-        tap_v(d, x, y_div + TAP_H, y_top)
-    for k in range(11):                          # the limiter's sources to the taps below and above it
+    for y in (y_ring, y_div):
+        tap(d, "p", x0, x_lim + W_L + 20.0, y)             # on under XCTUNE, whose bottom plate joins it
+        d.line("VSSA", M1, um(y + 0.18), x0, x0 + 0.3)
+    for k in range(11):
         x = um(x_lim + 0.6 + k * 3.85)
         d.box(M1, x - 0.15, y_ring + 0.31, x + 0.15, ml1.s.top)
         d.box(M1, x - 0.15, ml2.d.bottom, x + 0.15, y_div + 0.05)
-        if ch.left <= x <= ct.right - 0.5:      # under XCH1's and XCTUNE's Metal5: a stack to it
-            d.stack(x, y_div + 0.18, 1, 5)
-    d.box(M1, x_rl, ml1.s.bottom, ml1.act.left + 0.1, ml1.s.top)   # and to the left wall
-    d.box(M1, x_rl, ml2.d.bottom, ml2.act.left + 0.1, ml2.d.top)
-    d.line("VSSA", M1, y_ring + 0.18, x_rl, x_rl + 0.3)
 
-    # VTOP and ENV leave the chain's left end on Metal2, over the ring wall and the replica's strips:
-    # VTOP joins the replica's bottom strip; VREF comes up from the replica's top strip, over ENV's line and
-    # a free track beside it
-    first = cols[0][0]
-    for net, y in (("VTOP", y_vtop), ("ENV", y_env)):
-        d.via(1, first.cx, y)
-        d.line(net, M2, y, x0, first.cx + 0.25)
-    rx = rep[0][0].cx
-    d.via(1, rx, y_vtop)
-    y_vref = um(y_env + 2 * TRACK)
-    d.box(M1, rx - 0.15, rsy[4], rx + 0.15, y_vref + 0.145)
-    d.via(1, rx, y_vref)
-    d.line("VREF", M2, y_vref, x0, rx + 0.25)
+    # junctions
+    yb = um(y_div + TAP_H + TAP_GAP)
+    cols, sy, gy = chain(d, x_rep, yb, W_D, L_D, 7, {(2, 1), (4, 2), (6, 3)})
+    rep, main = cols[0], cols[1:]
+    x_exit = um(rep[0].act.left - 0.7)
+    strip_box = [rep[0].s] + [m.d for m in rep]
+    # strips: VTOP across both chains; the replica's R1, R2, R3, VREF and the main chain's A1, V1, A2, ENV
+    for k, s in enumerate(strip_box):
+        x2 = main[-1][0].act.right if k == 0 else rep[0].act.right
+        d.box(M1, x_exit, s.bottom, x2, s.top)
+        if k:
+            d.box(M1, main[0][0].act.left, s.bottom, main[-1][0].act.right, s.top)
+    for k, net in enumerate(["VTOP", "R1", "R2", "R3", "VREF"]):
+        d.line(net, M1, sy[k], x_exit - 1.0, x_exit, 0.16)
+    # gates: one poly band a level (G1's from the replica on, G2..G4 across the main chain's columns), so no
+    # Metal1 line runs beside the strips; G1 and the replica's H2..H4 leave at the replica's pads on its left
+    for k, net in enumerate(["G1", "H2", "H3", "H4"]):
+        d.box(M1, x_exit, gy[k] - 0.08, rep[k].pad.right, gy[k] + 0.08)
+        d.line(net, M1, gy[k], x_exit - 1.0, x_exit, 0.16)
+    # the main chain's nodes leave upwards by Metal3 risers: A1 and G2 at the second column, V1 and G3 at the
+    # fourth, A2 and G4 at the sixth, ENV at the seventh
+    def pad_x(m):
+        return um((m.pad.left + m.pad.right) / 2)
+    riser = {"A1": (main[1][0].cx, sy[1]), "G2": (pad_x(main[1][1]), gy[1]),
+             "V1": (main[3][0].cx, sy[2]), "G3": (pad_x(main[3][2]), gy[2]),
+             "A2": (main[5][0].cx, sy[3]), "G4": (pad_x(main[5][3]), gy[3]),
+             "ENV": (main[6][0].cx, sy[4])}
+    for net, (x, y) in riser.items():
+        d.stack(x, y, 1, 3)
+        if net in ("G2", "G3", "G4"):
+            d.box(M1, x - 0.145, y - 0.16, x + 0.145, y + 0.16)      # the gate's pad to M1.d's area
+    CHAIN_SLICE = {"A1": 1, "G2": 1, "A2": 2, "G4": 2}      # the slices these risers go on through
+    spans, rx = {}, {}                                          # each riser's y range and x, by (net, slice)
+    for net, (x, y) in riser.items():
+        key = (net, CHAIN_SLICE.get(net, "chain"))
+        spans[key], rx[key] = [y, y], x
 
-    # NMOS rows over the ring: the VREF mirror and ENV sink under one poly band, whose lower tap is the
-    # ring's top wall; left of it, level with its top, the EN, clamp and booster-comparator devices in a short
-    # row of their own, so that their stubs to the tracks stay short. BG feeds the BG -> H inverter, whose
-    # gain multiplies any BG-H capacitance, and MPJ's 25 nA charges it at start-up: with 13 fF of wiring (a
-    # trunk, tracks beside H and ENB, 4 um stubs in the tall row) ENV reached its rest 0.34 us later than on
-    # the schematic at tt. BG now has free slots beside its tracks and no trunk: its lines run only between
-    # its own devices, joined by one Metal3 riser (6 fF, 0.24 us later).
-    above_n = ["ENV", None, "BG", None, "ENB", "H", "EN"]
-    N_LOGIC = [Unit("XMCL", "nmos", 0.5, 1.0, "VREF", "ENV", "ENV", tie="top"),
-               Unit("XMCE", "nmos", 0.5, 0.5, "VSSA", "ENB", "ENV"),
-               Unit("XMIN", "nmos", 0.5, 0.13, "VSSA", "EN", "ENB"),
-               Unit("XMBC", "nmos", 0.15, 2.0, "VSSA", "ENB", "BG"),
-               Unit("XBIN", "nmos", 0.3, 1.0, "VSSA", "BG", "H")]
-    # XMR in the middle of XMS, XMNB at the band's start (BG's line stays short), a dummy at each end
-    sink = {"R": Unit("XMR", "nmos", W_J, L_J, "VSSA", "VREF", "VREF"),
-            "S": Unit("XMS", "nmos", W_J, L_J, "VSSA", "VREF", "ENV"),
-            "B": Unit("XMNB", "nmos", W_J, L_J, "VSSA", "VREF", "BG"),
-            "D": Unit("dummy", "nmos", W_J, L_J, "VSSA", "VSSA", "VSSA", tie="both")}
-    y0n = um(y_top + TAP_H + TAP_GAP)
-    j_h, j_g, _ = mos_frame(d, "nmos", W_J, L_J)   # the PCell's Activ height and gate middle (L + 0.68, L / 2 + 0.34)
-    act_top_n = um(y0n + j_h)
-    tap_hi_n = um(act_top_n + 0.6 + TRACK * len(above_n) + 0.1)
-    # the tallest Activ level with the band's: XMBC's (0.15 um wide, its PCell's Activ is L + 0.74)
-    y_logic = um(act_top_n - max(mos_frame(d, u.model, u.w, u.l)[0] for u in N_LOGIC))
-    n_logic, l_end, _, _ = mos_row(d, N_LOGIC, x0, y_logic, "VSSA", {}, above_n, ["VREF"],
-                                   act_top=act_top_n, tap_hi=tap_hi_n, local=("BG",))
-    n_band, n_end, tap_hi, _ = mos_row(d, [sink[ch] for ch in "DBBSSSRSSSD"], l_end + 1.0, y0n, "VSSA",
-                                       {"VREF": um(y0n + j_g)}, above_n, [], tap_below="given",
-                                       shared="VREF", act_top=act_top_n, tap_hi=tap_hi_n, tap_left=l_end + 0.3,
-                                       local=("BG",))
-    assert n_band[0].act.left > x_rl              # the band's sources reach the ring's top wall
-    # PMOS rows in one n-well: the IB mirror under one poly band; the EN and booster devices level with it
-    P_LOGIC = [Unit("XMIP", "pmos", 0.5, 0.13, "VDDA", "EN", "ENB"),
-               Unit("XMPOFF", "pmos", 0.5, 0.13, "VDDA", "EN", "IB"),
-               Unit("XBIP", "pmos", 0.3, 1.0, "VDDA", "BG", "H"),
-               Unit("XMPBST", "pmos", 1.0, 1.0, "VDDA", "H", "VTOP")]
-    # XMP0 in the middle of XMPT, XMPJ at the band's start, a dummy at each end
-    mirror = {"T": Unit("XMPT", "pmos", W_T, L_T, "VDDA", "IB", "VTOP"),
-              "P": Unit("XMP0", "pmos", W_T, L_T, "VDDA", "IB", "IB"),
-              "J": Unit("XMPJ", "pmos", W_T, L_T, "VDDA", "IB", "BG"),
-              "D": Unit("dummy", "pmos", W_T, L_T, "VDDA", "VDDA", "VDDA", tie="both")}
+    def reach(key, y):
+        spans.setdefault(key, [y, y])
+        spans[key][0] = min(spans[key][0], y)
+        spans[key][1] = max(spans[key][1], y)
+
+    # the band: Metal2 lines over the junctions to the trunks, which the slices' risers of these nets reach;
+    # the replica's nodes' band lies between the PMOS rows (below), so the carrier-driven risers cross 3 lines
+    BAND = ["ENV", "V1", "G3"]
+    BAND2 = ["R1", "R2", "R3", "H2", "H3", "H4"]
+    y_band = {net: um(main[0][3].act.top + 0.6 + TRACK * k) for k, net in enumerate(BAND)}
+    band_x = {net: x_exit for net in BAND + BAND2}
+    for net in ("ENV", "V1", "G3"):
+        reach((net, "chain"), y_band[net])
+        band_x[net] = max(band_x[net], rx[(net, "chain")])
+
+    # slices: one a V_C node (X), its drain node (D), its copy stack's nodes (U, P) and its own nodes
+    # (keep K, follower source S, sink Z); G slices also hold the copy and the SETTLE tie (R: the replica's node)
+    SL = [dict(X="H2", D="R1", U="U2", P="P2", K="K5", S="SH2", Z="ZH2"),
+          dict(X="G2", D="A1", U="U2", P="P2", K="K2", S="SG2", Z="ZG2", R="R1"),
+          dict(X="G4", D="A2", U="U4", P="P4", K="K4", S="SG4", Z="ZG4", R="R3"),
+          dict(X="H4", D="R3", U="U4", P="P4", K="K7", S="SH4", Z="ZH4"),
+          dict(X="G3", D="V1", U="U3", P="P3", K="K3", S="SG3", Z="ZG3", R="R2"),
+          dict(X="H3", D="R2", U="U3", P="P3", K="K6", S="SH3", Z="ZH3")]
+    for k, s in enumerate(SL):
+        s["x"] = um(x0 + k * SW)
+
+    def slot(key):
+        return tuple(dict.fromkeys(s[key] for s in SL if key in s))
+
+    LOCAL = set(slot("X") + slot("D") + slot("U") + slot("P") + slot("K") + slot("S") + slot("Z") + slot("R"))
+
+    def U(name, model, w, l, bot, gate, top, tie=None):
+        return Unit(name, model, w, l, bot, gate, top, tie)
+
+    # row NKA: keeps (2 units, D -> K, gate X), copy stacks' level diodes (4 units of 1u/0.5u, U -> P) in the
+    # H slices, the copy (D -> P) and the SETTLE tie (D -> R) in the G slices; D's line below, nearest the
+    # junctions
+    above = [slot("X"), slot("K"), slot("P"), slot("R"), "SETTLE"]
+    below = [slot("D")]
+    y0 = next_y0(y_band[BAND[-1]] + 0.6, below)
+    segs = []
+    for s in SL:
+        keep = [U("XK", "nmos", W_D, L_D, s["D"], s["X"], s["K"]) for _ in range(2)]
+        if "R" in s:
+            units = [U("XTR", "nmos", 0.15, 0.13, s["D"], "SETTLE", s["R"]),
+                     U("XC", "nmos", W_D, L_D, s["D"], s["P"], s["P"], tie="top")] + keep
+            segs.append((s["x"], units, None, LOCAL))
+        else:
+            units = [U("XN", "nmos", 1.0, 0.5, s["U"], s["U"], s["P"], tie="bot") for _ in range(4)] + keep
+            segs.append((s["x"], units, s["U"], LOCAL))
+    _, tap_hi, (_, x_row) = seg_row(d, segs, y0, above, below, "VSSA")
+    # row NKB: followers (2 units, VDDA -> S, gate U), the SETTLE switch S -> X and the sink's switch Z -> VSSA
+    above = ["VDDA", slot("U"), slot("X"), slot("Z"), "SETTLE"]
+    below = [slot("S")]
+    y0 = next_y0(tap_hi, below)
+    segs = [(s["x"], [U("XY", "nmos", 1.0, 0.5, s["S"], s["U"], "VDDA"),
+                      U("XY", "nmos", 1.0, 0.5, s["S"], s["U"], "VDDA"),
+                      U("XW", "nmos", 0.3, 0.13, s["S"], "SETTLE", s["X"]),
+                      U("XQ", "nmos", 1.0, 0.5, "VSSA", "SETTLE", s["Z"])], None, LOCAL) for s in SL]
+    _, tap_hi, _ = seg_row(d, segs, y0, above, below, "VSSA", tap_below=False)
+    # row NZ: the sinks, 9 units of 0.3u/4u a node under one NS band each (Z -> X, X on top, towards the
+    # PMOS); the NS diode (2 units) at the last slice's end
+    above = [slot("X")]
+    below = [slot("Z")]
+    y0 = next_y0(tap_hi, below)
+    segs = []
+    for k, s in enumerate(SL):
+        units = [U("XZ", "nmos", 0.3, 4.0, s["Z"], "NS", s["X"]) for _ in range(9)]
+        if k == len(SL) - 1:
+            units += [U("XNSD", "nmos", 0.3, 4.0, "VSSA", "NS", "NS") for _ in range(2)]
+        segs.append((s["x"], units, "NS", LOCAL))
+    _, tap_hi, _ = seg_row(d, segs, y0, above, below, "VSSA", tap_below=False)
+    # PMOS rows in one n-well, 1 um clear of the substrate tap. Row P2: each node's feed (0.3u/7.2u from IB),
+    # keep switch (X -> K, gate ENB) and transmission gate's PMOS (X -> S, gate SB); the copy stacks' feeds
+    # (0.3u/1.2u) in the G slices
     well_lo = um(tap_hi + TAP_H + 1.0)
-    y0p = um(well_lo + 0.4 + TAP_H + TAP_GAP)
-    above_p = ["VTOP", "IB", None, "BG", None, "ENB", "H", "EN"]
-    t_h, t_g, _ = mos_frame(d, "pmos", W_T, L_T)
-    act_top_p = um(y0p + t_h)
-    tap_hi_p = um(act_top_p + 0.6 + TRACK * len(above_p) + 0.1)
-    y_logic = um(act_top_p - max(mos_frame(d, u.model, u.w, u.l)[0] for u in P_LOGIC))
-    p_logic, l_end, _, _ = mos_row(d, P_LOGIC, x0, y_logic, "VDDA", {}, above_p,
-                                   act_top=act_top_p, tap_hi=tap_hi_p, local=("BG",))
-    p_band, p_end, tap_hi, _ = mos_row(d, [mirror[ch] for ch in "DJTTTTPTTTTD"], l_end + 1.0, y0p, "VDDA",
-                                       {"IB": um(y0p + t_g)}, above_p, shared="IB",
-                                       act_top=act_top_p, tap_hi=tap_hi_p, tap_left=l_end + 0.3, local=("BG",))
-    nwell(d, x0 - 0.7, well_lo, p_end + 0.7, tap_hi + TAP_H + 0.4)
-    # BG: from XMBC's drain to the second XMNB over the NMOS rows, from XBIP's gate to XMPJ over the PMOS
-    # rows, and a Metal3 riser at XMPJ between the two
-    y_bg_n = um(act_top_n + 0.6 + TRACK * above_n.index("BG"))
-    y_bg_p = um(act_top_p + 0.6 + TRACK * above_p.index("BG"))
-    named = {m.unit.name: m for m in n_logic + n_band + p_logic + p_band if m.unit.name != "XMNB"}
-    x_nb = max(m.cx for m in n_band if m.unit.name == "XMNB")
-    x_pj = named["XMPJ"].cx
-    d.hwire(M2, named["XMBC"].cx - 0.25, x_nb + 0.25, y_bg_n)
-    d.hwire(M2, um(named["XBIP"].pad.center().x) - 0.25, x_pj + 0.25, y_bg_p)
-    d.via(2, x_pj, y_bg_n)
-    d.via(2, x_pj, y_bg_p)
-    d.vwire(M3, x_pj, y_bg_n - 0.145, y_bg_p + 0.145)
+    # (X below, towards the NMOS rows)
+    above = [slot("K"), slot("S"), "IB", "ENB", "SB"]
+    below = [slot("X"), slot("U")]
+    y0 = next_y0(well_lo + 0.4, below)
+    segs = []
+    for s in SL:
+        units = [U("XF", "pmos", 0.3, 7.2, s["X"], "IB", "VDDA"),
+                 U("XKS", "pmos", 1.0, 0.13, s["X"], "ENB", s["K"]),
+                 U("XV", "pmos", 0.5, 0.13, s["X"], "SB", s["S"])]
+        if "R" in s:
+            units.append(U("XFU", "pmos", 0.3, 1.2, s["U"], "IB", "VDDA"))
+        segs.append((s["x"], units, None, LOCAL))
+    _, tap_hi, _ = seg_row(d, segs, y0, above, below, "VDDA", taps_x=(x0 - 0.3, x_row + 0.3))
+    # the replica's nodes' band over it, under row P1
+    for k, net in enumerate(BAND2):
+        y_band[net] = um(tap_hi + TAP_H + 0.6 + TRACK * k)
+    tap_hi = um(y_band[BAND2[-1]] + 0.6)
+    # row P1: the IB mirror under one poly band (XMPJ, the top source's 7 units about XMP0, G1's feed, a dummy
+    # at each end), then the switches and inverters' PMOS, the sink line's feed and switch, G1's keep switch
+    above = ["VTOP", "BG", "G1", "IB", "ENB", "EN", "SB", "SETTLE", "NSA", "NS", "BGA"]
+    below = ["BGA", "NSA", "K1"]
+    y0 = next_y0(tap_hi, below)
+    mirror = {"T": U("XMPT", "pmos", 1.0, 2.0, "VDDA", "IB", "VTOP"),
+              "P": U("XMP0", "pmos", 1.0, 2.0, "VDDA", "IB", "IB"),
+              "J": U("XMPJ", "pmos", 1.0, 2.0, "BGA", "IB", "BG"),
+              "F": U("XFG1", "pmos", 1.0, 2.0, "VDDA", "IB", "G1"),
+              "D": U("dummy", "pmos", 1.0, 2.0, "VDDA", "VDDA", "VDDA", tie="both")}
+    logic = [U("XMIP", "pmos", 0.5, 0.13, "VDDA", "EN", "ENB"),
+             U("XMPOFF", "pmos", 0.5, 0.13, "VDDA", "EN", "IB"),
+             U("XSIP", "pmos", 0.3, 0.5, "VDDA", "SETTLE", "SB"),
+             U("XNSF", "pmos", 0.3, 0.6, "VDDA", "IB", "NSA"),
+             U("XNSS", "pmos", 0.5, 0.13, "NSA", "SB", "NS"),
+             U("XMPJS", "pmos", 0.5, 0.13, "VDDA", "SB", "BGA"),
+             U("XKS1", "pmos", 1.0, 0.13, "K1", "ENB", "G1")]
+    band = [mirror[ch] for ch in "DJTTTPTTTTFD"]
+    x_logic = um(x0 + 0.6 + len(band) * (1.0 + SHARED_GAP) + 2.0)
+    p1, tap_hi, _ = seg_row(d, [(x0, band, "IB", ()), (x_logic, logic, None, ())], y0, above, below,
+                           "VDDA", taps_x=(x0 - 0.3, x_row + 0.3))
+    nwell(d, x0 - 1.0, well_lo, x_row + 1.0, tap_hi + TAP_H + 0.4)
+    # over the n-well, 1 um clear of it: row NX, G1's keep replica, 23 units under one G1 band (VTOP -> K1),
+    # and the start-up follower XBG1
+    above = ["K1", "BG", "VDDA"]
+    below = ["VTOP", "G1"]
+    y0 = next_y0(um(tap_hi + TAP_H + 0.4 + 1.0), below)
+    units = [U("XK1", "nmos", W_D, L_D, "VTOP", "G1", "K1") for _ in range(23)]
+    units += [U("XBG1", "nmos", W_D, L_D, "G1", "BG", "VDDA")]
+    _, tap_hi, _ = seg_row(d, [(x0, units, "G1", ())], y0, above, below, "VSSA",
+                           taps_x=(x0 - 0.3, x_row + 0.3))
+    # row NV: the VREF diode, ENV sink (6) and booster comparator (2) under one VREF band with a dummy at each
+    # end, then the clamps, the EN and SETTLE inverters' NMOS, the sink line's reset and XMBC
+    above = ["ENV", "BG", "CL", "ENB", "EN", "SETTLE", "SB", "NS"]
+    below = ["CL", "VREF"]
+    y0 = next_y0(tap_hi, below)
+    sink = {"R": U("XMR", "nmos", 2.0, 2.0, "VSSA", "VREF", "VREF"),
+            "S": U("XMS", "nmos", 2.0, 2.0, "VSSA", "VREF", "ENV"),
+            "B": U("XMNB", "nmos", 2.0, 2.0, "VSSA", "VREF", "BG"),
+            "D": U("dummy", "nmos", 2.0, 2.0, "VSSA", "VSSA", "VSSA", tie="both")}
+    band = [sink[ch] for ch in "DBSSSRSSSBD"]
+    logic = [U("XMBC", "nmos", 0.15, 2.0, "VSSA", "ENB", "BG"),
+             U("XMCL", "nmos", 0.5, 1.0, "CL", "ENV", "ENV", tie="top"),
+             U("XMCM", "nmos", 0.5, 1.0, "VREF", "CL", "CL", tie="top"),
+             U("XMCE", "nmos", 0.5, 0.5, "VSSA", "ENB", "ENV"),
+             U("XMIN", "nmos", 0.5, 0.13, "VSSA", "EN", "ENB"),
+             U("XSIN", "nmos", 0.15, 0.5, "VSSA", "SETTLE", "SB"),
+             U("XNSO", "nmos", 0.3, 0.13, "VSSA", "SB", "NS")]
+    _, tap_hi, _ = seg_row(d, [(x0, band + logic, "VREF", ())], y0, above, below, "VSSA", tap_below=False,
+                           taps_x=(x0 - 0.3, x_row + 0.3))
+    y_rows_top = um(tap_hi + TAP_H + 0.4)
 
-    # XCTOP (VTOP / VSSA) right of the rows, over XCTUNE: its top plate to VTOP's track (carried on from
-    # the PMOS rows), its bottom plate on XCTUNE's Metal5 (TopMetal1 plates 1.74 apart)
-    y_vt = um(act_top_p + 0.6)
-    x_c = um(max(n_end, p_end) + 3.5)
-    cp = Cap(d, C_TOP)                           # its top plate 1.74 over XCTUNE's (1.64 the least)
-    cp.place(x_c, um(ct.plate.top + 1.74 - cp.inset))
-    d.box(M5, max(cp.metal5.left, ct.metal5.left), ct.top, min(cp.metal5.right, ct.metal5.right), cp.bottom)   # bottom plates joined
-    top_via(d, x_c - 1.2, y_vt, x_c - 2.0, 2)
-    d.box(TM1, x_c - 1.2, y_vt - 0.82, x_c + 1.0, y_vt + 0.82)
-    d.hwire(M2, x0, x_c - 2.0 + 0.25, y_vt)
+    # risers of the slices' nodes: each node's lines (from the rows' tracks) run on to its riser in its own
+    # slice (U and P: in the G slice of their level's pair); A1, G2, A2 and G4 rise from the junctions
+    pair = {0: 1, 1: 1, 2: 2, 3: 2, 4: 4, 5: 4}
+    lines = {}
+    for net, y, xa, xb, local in d.tracks:
+        if net in LOCAL:
+            k = min(len(SL) - 1, int((xa - x0) / SW))
+            if net in slot("U") + slot("P"):
+                k = pair[k]
+            lines.setdefault((net, k), []).append((y, xa, xb))
 
-    d.trunks(ORDER, x0 - 0.6, ports=["ENV", "IB", "VDDA", "VSSA", "EN"])
+    def free_x(k):
+        """A riser's x in slice k, 0.69 clear of the risers already placed, 1.3 of the carrier-driven ones'."""
+        for n in range(40):
+            x = um(SL[k]["x"] + 0.6 + 0.7 * n)
+            if x > SL[k]["x"] + SW - 0.9:
+                break
+            if all(abs(x - xo) >= (1.3 if ko[0] in ("A1", "G2", "A2", "G4") else 0.69) for ko, xo in rx.items()):
+                return x
+        raise ValueError(f"no riser room in slice {SL[k]['X']}")
+
+    for key in sorted(lines, key=lambda kk: (kk[1], kk[0])):
+        if key not in rx:
+            rx[key] = free_x(key[1])
+    for key, lst in lines.items():
+        net, x = key[0], rx[key]
+        for y, xa, xb in lst:
+            d.hwire(M2, min(xa, x) - 0.25, max(xb, x) + 0.25, y)
+            d.via(2, x, y)
+            reach(key, y)
+        if net in y_band:
+            d.via(2, x, y_band[net])
+            reach(key, y_band[net])
+            band_x[net] = max(band_x[net], x)
+    for net in ("ENV", "V1", "G3"):
+        d.via(2, rx[(net, "chain")], y_band[net])
+    for net in BAND + BAND2:
+        d.line(net, M2, y_band[net], x_exit, band_x[net] + 0.25)
+
+    # MIMs. Row A: XCG2 | XCC1 over XCC2 | XCG4 | XCTUNE
+    y_a = um(y_rf + 0.31 + 0.22 + 0.6)
+    cg2 = mim(d, 18.26, 2.0, y_a)
+    cc1 = mim(d, 8.2, um(cg2.right + 1.1), um(y_a + 18.26 - 8.2))
+    cc2 = mim(d, 8.2, um(cc1.left + 0.7), y_a)
+    cg4 = mim(d, 18.26, um(cc2.right + 1.1), y_a)
+    ct = mim(d, 17.76, um(cg4.right + 1.8), y_a)
+    assert cc1.bottom - cc2.top >= 1.79
+    # RFIN: XCC1's and XCC2's plates joined, XCC2's and XCTUNE's down to the limiter's RFIN strip
+    d.box(TM1, cc1.plate.left + 0.1, cc2.plate.top - 1.0, cc2.plate.right - 0.1, cc1.plate.bottom + 1.0)
+    for x_tv in (um(cc2.left + 4.0), um(ct.left + 1.2)):
+        top_via(d, x_tv, y_rf, x_tv + 0.8, 1)
+        d.box(TM1, x_tv - 0.82, y_rf, x_tv + 0.82, y_a + 1.0)
+    # XCTUNE's bottom plate to the tap under the junctions
+    for k in range(4):
+        d.stack(um(ct.left + 3.0 + 2.0 * k), um(y_div + 0.18), 1, 5)
+    # A1 and A2: their risers up to the plates
+    # (A2's under XCC2, the lower of the two, clear of XCC1's plate, which is A1)
+    for key, y in ((("A1", 1), spans[("A1", 1)][1]), (("A2", 2), cc2.bottom + 4.0)):
+        assert spans[key][0] <= y <= spans[key][1]
+        d.stack(rx[key], um(y), 3, 5)
+    # G2's and G4's top plates: a TopMetal1 tab up from the plate to a TopVia1 over the row's Metal5, its riser
+    y_isl = um(cg2.metal5.top + 0.22 + 0.31)
+    for key, c, xt in ((("G2", 1), cg2, um(rx[("G2", 1)] - 0.6)), (("G4", 2), cg4, um(cg4.plate.left + 1.0))):
+        top_via(d, xt, y_isl, rx[key], 3)
+        d.box(TM1, xt - 0.82, c.plate.top - 1.0, xt + 0.82, y_isl)
+        reach(key, y_isl)
+
+    # Rows B and C, each MIM 0.7 higher than its left neighbour so that each one's Metal4 lines to the trunks
+    # pass the others' vias: a bottom plate by a Via4 inside it, a top plate by a tab up to a TopVia1 over the
+    # gap above its row
+    def mim_row(specs, y, gap=2.2):
+        x = 2.0
+        placed = []
+        y_top = 0.0
+        for k, (side, top_net, bot_net) in enumerate(specs):
+            c = mim(d, side, x, um(y + 0.7 * k))
+            yb4 = um(c.bottom + 0.5)
+            d.stack(um(c.left + 0.5), yb4, 4, 5)
+            d.line(bot_net, M4, yb4, x0, um(c.left + 0.75))
+            yt = um(max(c.metal5.top + 0.22 + 0.31, y_top + 0.7))
+            y_top = yt
+            xt = um(c.right - 2.0)
+            top_via(d, xt, yt, um(xt - 0.8), 4)
+            d.box(TM1, xt - 0.82, c.plate.top - 1.0, xt + 0.82, yt)
+            d.line(top_net, M4, yt, x0, um(xt - 0.55))
+            placed.append(c)
+            x = um(c.right + gap)
+        return placed
+
+    y_b = um(y_isl + 0.82 + 1.64 - 0.31 + 0.1)
+    row_b = mim_row([(18.64, "H2", "R1"), (18.26, "G3", "V1"), (18.64, "H3", "R2"), (6.0, "V1", "VSSA")], y_b)
+    y_c = um(max(c.metal5.top for c in row_b) + 0.22 + 0.62 + 0.82 + 1.64 - 0.31 + 0.1)
+    mim_row([(18.64, "H4", "R3"), (14.1, "G1", "VTOP"), (23.0, "VTOP", "VSSA"), (8.0, "IB", "ENB")], y_c)
+
+    # the risers
+    for key, (lo, hi) in spans.items():
+        mid = (lo + hi) / 2
+        lo, hi = min(lo - 0.145, mid - 0.3), max(hi + 0.145, mid + 0.3)    # M3.d: 0.144 um2 at least
+        d.vwire(M3, rx[key], lo, hi, 0.2 if key[0] in ("A1", "G2", "A2", "G4") else WIRE)   # the least width there
+    for key in (("A1", 1), ("A2", 2), ("G2", 1), ("G4", 2)):
+        d.label(M3, key[0], rx[key], spans[key][0] + 0.5)
+
+    d.trunks(ORDER, x0 - 0.6, ports=["ENV", "IB", "VDDA", "VSSA", "EN", "SETTLE"])
+    for net in ("VTOP", "VREF", "V1", "R1", "R2", "R3", "G1", "G3", "H2", "H3", "H4"):
+        ys = [y for _, y, *_ in d.lines[net]]
+        d.label(M3, net, d.trunk_x[net], (min(ys) + max(ys)) / 2)
     d.write(os.path.join("build", "gds", "nunok_detector.gds"))
     return d
 

@@ -399,3 +399,36 @@ Each entry: what failed, the cause, the fix. Newest last.
   and that rest costs as much as a fresh start-up.
 - Fix: kept a start-up a power; the run ends 4 us after the mark (the slowest 90 % fall read 2.88
   us, -20 dBm at ss_cold), KLU, and a fall not reached by then fails the bench.
+
+## Layout: the detector's slices shorted A2 to R3, R2 and V1, and G4 to H4, G3 and VSSA
+- What: Magic's extraction of the first drawing of the redesigned detector joined A2, R3, R2 and V1,
+  and G4, H4, G3 and VSSA (LVS: 49 nets in the layout, 54 in the schematic).
+- Cause: the slices' local nets share a track a row (one net a slice); R3, R2, V1 and G3 were each
+  joined to one riser, placed in the first slice (or at the junctions) that used it, so the lines
+  of the other slices ran along that track into slices where it holds A2 or G4. Also the G2 keep
+  row's lower tap sat level with the band's top line (H4): its VSSA via at the trunk lay 0.13 um
+  from that line.
+- Fix: a riser a net and slice (the copy stack's U and P one a level, in its G slice), each line
+  only within its slice or level pair; the row's tap 0.6 um over the band's top line.
+
+## Layout: XNSF's gate floated
+- What: LVS: "port IB lacks 1 sg13_lv_pmos gate"; a pmos gate at (20.91, 68.42) on its own net.
+- Cause: mos_row takes every unit whose gate is the row's band net into the band; XNSF (0.3u/0.6u,
+  gate IB) stood after the switches in the IB band's row, placed as a band unit where no band
+  contact reached it.
+- Fix: the row's other devices drawn as a segment of their own, XNSF's gate on the IB track.
+
+## Detector drawn: the -30 dBm step 54 mV at ss_cold and ff_hot, 67 mV at tt (106 on the schematic)
+- What: the first drawing that passed DRC and LVS missed the 60 mV floor (kind-analog configuration:
+  67.1, 54.0, 53.8 mV at tt, ss_cold, ff_hot); ENV's rest, VTOP and the supply current were as on the
+  schematic (tt: 0.156 V, 718-720 mV, within 2 %).
+- Cause: wiring on the carrier-driven nodes: A1 25.5 fF (6.1 to G2), G2 30.2 fF (6.1 to A1) in
+  Magic's extraction. About 3 fF each came from the Metal1 gate lines across the junction columns,
+  0.21 um from the strips (A1-G1, A2-G3, G2-V1, G4-ENV); the rest from 45 um risers that crossed the
+  replica's band and two more rows, and the U riser 0.7 um from G2's. G2's load reaches A1 through
+  its 0.5 pF MIM, and the step goes about as the square of the carrier at A1 and A2.
+- Fix: each level's gates one poly band across the columns, contacted once; the keep, sink and PMOS
+  rows turned so that the nodes' lines face the junctions and one another; the replica's band moved
+  into the PMOS rows; other risers 1.3 um from the four; those four 0.2 um wide. A1 21.5 fF, G2 17.2
+  fF; step 80.0, 62.8, 61.7 mV at tt, ss_cold, ff_hot. A1 still carries XCG2's Metal5 bottom plate
+  (4.8 fF to VSSA in all): the cell lists XCG2 as G2 A1 and LVS matches a MIM's top plate first.
