@@ -45,12 +45,16 @@ XCTOP VTOP VSSA cap_cmim w=23u l=23u
 
 * main chain: 7 x the replica chain's 2u/0.5u unit (same geometry, so the same drop at the
 * same density); gates held V_C above the drains
-XCC1 RFIN A1 cap_cmim w=8.2u l=8.2u
+* XCC1, XCC2: 16.4u x 8.2u (~0.2 pF, twice the first cut's 8.2u square): A1 and A2 carry ~50-60 fF of
+* junction, gate and wiring each, and the step goes about as the square of the carrier they pass; on the
+* drawn cell the -30 dBm step rose from 61.4 to 84 mV at ff_hot and from 62.6 to 90 mV at ss_cold
+* (XCTUNE retuned alike; a hand-edited extracted netlist, benches/blocks/detector.sp)
+XCC1 RFIN A1 cap_cmim w=16.4u l=8.2u
 XD1 VTOP G1 A1 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XD2 A1 G2 V1 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * CH1 holds V1, stage two's reference, against the RF that D2's and D3's capacitances couple in
 XCH1 V1 VSSA cap_cmim w=6u l=6u
-XCC2 RFIN A2 cap_cmim w=8.2u l=8.2u
+XCC2 RFIN A2 cap_cmim w=16.4u l=8.2u
 XD3 V1 G3 A2 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XD4 A2 G4 ENV VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
@@ -194,8 +198,8 @@ XMCE ENV ENB VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u p
 * limiter at RFIN: antiparallel wide short NMOS diodes, ~0.5 mA at 0.4 V
 XML1 RFIN RFIN VSSA VSSA sg13_lv_nmos w=40u l=0.13u as=11.6p ad=11.6p ps=80.6u pd=80.6u
 XML2 VSSA VSSA RFIN VSSA sg13_lv_nmos w=40u l=0.13u as=11.6p ad=11.6p ps=80.6u pd=80.6u
-* input tuning C: brings RFIN to ~0.8 pF so the board's L gives loaded Q ~7; 17.76 um (was 18 um)
-* so that the detector's RFIN capacitance at tt is the first cut's 617 fF, on which the board's L
-* is centred
-XCTUNE RFIN VSSA cap_cmim w=17.76u l=17.76u
+* input tuning C: brings RFIN to ~0.8 pF so the board's L gives loaded Q ~7; 17.38 um (17.76 with
+* the 8.2u coupling caps) so that the drawn detector's RFIN capacitance at tt stays 626 fF (an AC
+* run at 433.92 MHz on the merged extraction, EN high, SETTLE low), on which the board's L is centred
+XCTUNE RFIN VSSA cap_cmim w=17.38u l=17.38u
 .ends nunok_detector

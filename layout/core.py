@@ -608,20 +608,24 @@ def tap_v(d, x, y1, y2):
 
 
 class Cap:
-    """A square cap_cmim as its PCell draws it, measured from the variant's own shapes: inset, how far its
-    TopMetal1 top plate's edge lies inside its MIM's (negative: beyond it); margin, how far its Metal5 bottom
+    """A cap_cmim as its PCell draws it (square, or w along x by l along y), measured from the variant's own
+    shapes: inset_x and inset_y, how far its
+    TopMetal1 top plate's edges lie inside its MIM's (negative: beyond it); margin, how far its Metal5 bottom
     plate reaches beyond its MIM. place(x, y) puts the MIM's lower left at (x, y); then box (the MIM), plate
     (TopMetal1) and metal5 are the placed shapes' boxes, and left, right, bottom, top the MIM's edges."""
 
-    def __init__(self, d, side):
+    def __init__(self, d, side, l=None):
         self.d, self.side = d, side
-        self.cell = d.variant("cmim", w=f"{side:g}u", l=f"{side:g}u")
+        self.cell = d.variant("cmim", w=f"{side:g}u", l=f"{(l or side):g}u")
         own = Shapes(d.ly, self.cell, pya.DTrans())
         self.mim0, plate, metal5 = own.bbox(MIM), own.bbox(TM1), own.bbox(M5)
-        self.inset = um(plate.left - self.mim0.left)
+        # the PCell's plate inset differs between x and y on an oblong MIM (16.4 x 8.2: 0.01 along x, 0.32
+        # along y), so each axis is measured; the drawing assumes each the same on both sides
+        self.inset_x = um(plate.left - self.mim0.left)
+        self.inset_y = um(plate.bottom - self.mim0.bottom)
         self.margin = um(self.mim0.left - metal5.left)
-        # the drawing below assumes a square PCell: the same inset and margin on every side
-        assert abs(plate.top - self.mim0.top + self.inset) < 0.003 and abs(metal5.top - self.mim0.top - self.margin) < 0.003
+        assert abs(self.mim0.right - plate.right - self.inset_x) < 0.003 and abs(self.mim0.top - plate.top - self.inset_y) < 0.003
+        assert abs(metal5.top - self.mim0.top - self.margin) < 0.003 and abs(self.mim0.bottom - metal5.bottom - self.margin) < 0.003
 
     def place(self, x, y):
         shapes = self.d.place(self.cell, pya.DTrans(pya.DVector(x - self.mim0.left, y - self.mim0.bottom)))
@@ -630,9 +634,10 @@ class Cap:
         return self
 
 
-def mim(d, side, x, y):
-    """A square cap_cmim placed with its MIM's lower left at (x, y); returns its Cap."""
-    return Cap(d, side).place(x, y)
+def mim(d, side, x, y, l=None):
+    """A cap_cmim (side x side, or side along x by l along y) placed with its MIM's lower left at (x, y);
+    returns its Cap."""
+    return Cap(d, side, l).place(x, y)
 
 
 def top_via(d, x, y, stack_x, low):
@@ -709,6 +714,8 @@ def detector():
     # scripts/merge_fingers.py); the other devices' sizes stand in their rows below.
     W_D, L_D = 2.0, 0.5          # the chains' unit: XD1..XD4 (7 each), XR1..XR4, XK1 (23), XK2..XK7 (2 each), XC2..4, XBG1
     W_L, L_L = 40.0, 0.13        # XML1, XML2
+    CC_W, CC_L = 16.4, 8.2       # XCC1, XCC2: cap_cmim 16.4 (along x) by 8.2, one over the other beside XCG2
+    CT_SIDE = 17.38              # XCTUNE
     # Floor plan. Bottom: the limiter between two substrate taps; over it the junctions, the replica column at
     # the left (its gates contacted towards the trunks) beside the main chain's 7 columns; over them a band
     # of three Metal2 lines (ENV, V1, G3). Over the band, the rows of the six V_C nodes' devices in slices,
@@ -720,8 +727,9 @@ def detector():
     # and XCC1 on one Metal5 plate, A1; XCC2 and XCG4 on another, A2), then the replica chain's MIMs, XCG3
     # and XCH1, then XCH4, XCG1, XCTOP and XCK.
     # A1, A2, G2 and G4 have no trunk: each is one Metal3 riser from its junctions up through its slice's
-    # rows to its MIM (the drawing measured 80.0, 62.8, 61.7 mV of -30 dBm step at tt, ss_cold, ff_hot,
-    # 67.1, 54.0, 53.8 mV with the gates' Metal1 lines beside the strips and risers twice as long); the
+    # rows to its MIM (with the 8.2u square coupling caps the drawing measured 80.0, 62.8, 61.7 mV of
+    # -30 dBm step at tt, ss_cold, ff_hot, and 67.1, 54.0, 53.8 mV with the gates' Metal1 lines beside the
+    # strips and risers twice as long; with XCC1 and XCC2 16.4 x 8.2 it measures 105.1, 83.4, 83.0); the
     # slices' own nodes (keep, follower source, sink switch, copy stack) are risers within their slice.
     # XCG2 and XCG4 have their bottom plates on A1 and A2: the cell lists their top plates (first) on G2
     # and G4, and LVS compares a MIM's plates in that order.
@@ -976,16 +984,30 @@ def detector():
     # MIMs. Row A: XCG2 | XCC1 over XCC2 | XCG4 | XCTUNE
     y_a = um(y_rf + 0.31 + 0.22 + 0.6)
     cg2 = mim(d, 18.26, 2.0, y_a)
-    cc1 = mim(d, 8.2, um(cg2.right + 1.1), um(y_a + 18.26 - 8.2))
-    cc2 = mim(d, 8.2, um(cc1.left + 0.7), y_a)
-    cg4 = mim(d, 18.26, um(cc2.right + 1.1), y_a)
-    ct = mim(d, 17.76, um(cg4.right + 1.8), y_a)
+    # TopMetal1 plates 1.64 apart at least (TM1.b); XCC1's and XCC2's plates reach nearly to their MIMs' sides
+    cc1 = Cap(d, CC_W, CC_L)
+    cc1.place(um(max(cg2.right + 1.1, cg2.plate.right + 1.7 - cc1.inset_x)), um(y_a + 18.26 - CC_L))
+    cc2 = mim(d, CC_W, um(cc1.left + 0.7), y_a, l=CC_L)
+    cg4 = Cap(d, 18.26)
+    cg4.place(um(max(cc2.right + 1.1, cc2.plate.right + 1.7 - cg4.inset_x)), y_a)
+    ct = mim(d, CT_SIDE, um(cg4.right + 1.8), y_a)
     assert cc1.bottom - cc2.top >= 1.79
-    # RFIN: XCC1's and XCC2's plates joined, XCC2's and XCTUNE's down to the limiter's RFIN strip
+    # the Metal5 bottom plates: XCG2's and XCC1's (A1), XCC2's and XCG4's (A2), joined over the gaps that
+    # the TopMetal1 spacing leaves between their margins
+    d.box(M5, cg2.metal5.right - 0.1, cc1.metal5.bottom, cc1.metal5.left + 0.1, cc1.metal5.top)
+    d.box(M5, cc2.metal5.right - 0.1, cc2.metal5.bottom, cg4.metal5.left + 0.1, cc2.metal5.top)
+    # RFIN: XCC1's and XCC2's plates joined, XCC2's down to the limiter's RFIN strip; XCTUNE, right of the
+    # limiter's end, down to Metal3 and along it to a stack on the strip's right end
     d.box(TM1, cc1.plate.left + 0.1, cc2.plate.top - 1.0, cc2.plate.right - 0.1, cc1.plate.bottom + 1.0)
-    for x_tv in (um(cc2.left + 4.0), um(ct.left + 1.2)):
-        top_via(d, x_tv, y_rf, x_tv + 0.8, 1)
-        d.box(TM1, x_tv - 0.82, y_rf, x_tv + 0.82, y_a + 1.0)
+    x_tv = um(cc2.left + 4.0)
+    top_via(d, x_tv, y_rf, x_tv + 0.8, 1)
+    d.box(TM1, x_tv - 0.82, y_rf, x_tv + 0.82, y_a + 1.0)
+    # (the tab inside XCTUNE's plate, whose inset the PCell sets by its size: 0.5 um at 17.38 um)
+    x_tt, x_s = um(max(ct.left + 1.2, ct.plate.left + 0.9)), um(x_lim + W_L - 0.6)
+    top_via(d, x_tt, y_rf, x_tt + 0.8, 3)
+    d.box(TM1, x_tt - 0.82, y_rf, x_tt + 0.82, ct.plate.bottom + 1.0)
+    d.stack(x_s, y_rf, 1, 3)
+    d.hwire(M3, x_s - 0.25, x_tt + 0.8 + 0.25, y_rf)
     # XCTUNE's bottom plate to the tap under the junctions
     for k in range(4):
         d.stack(um(ct.left + 3.0 + 2.0 * k), um(y_div + 0.18), 1, 5)

@@ -514,3 +514,19 @@ Each entry: what failed, the cause, the fix. Newest last.
   into the PMOS rows; other risers 1.3 um from the four; those four 0.2 um wide. A1 21.5 fF, G2 17.2
   fF; step 80.0, 62.8, 61.7 mV at tt, ss_cold, ff_hot. A1 still carries XCG2's Metal5 bottom plate
   (4.8 fF to VSSA in all): the cell lists XCG2 as G2 A1 and LVS matches a MIM's top plate first.
+
+## Detector drawn: the -30 dBm step 62.8 mV at ss_cold and 61.7 mV at ff_hot (the plan: 80 at every corner)
+- What: the drawn replica-biased detector met its configuration's 60 mV floor but not the plan's revised
+  step, 100 mV at tt and 80 mV at every corner (80.0 / 62.8 / 61.7 mV at tt / ss_cold / ff_hot,
+  extracted, merged), after the wiring on A1, A2, G2 and G4 had been cut down.
+- Cause: the coupling divider. XCC1 and XCC2 (8.2u square, ~0.1 pF) against the ~50-60 fF that A1 and
+  A2 carry (junctions, the G2/G4 gates' load through their MIMs, wiring) pass about 0.6 of RFIN's
+  carrier, and the step goes about as its square. Hand-edited copies of the extracted netlist at
+  ff_hot and ss_cold with both caps at twice the area read 82.4 and 73.1 mV with XCTUNE unchanged (ss_cold
+  detuned further: RFIN 96 mV peak against 104 mV), and 84.4 and 89.6 mV with XCTUNE 17.3u.
+- Fix: XCC1 and XCC2 16.4u x 8.2u (drawn one over the other as before, their Metal5 plates bridged to
+  XCG2's and XCG4's over the wider TopMetal1 gap; XCTUNE reached by Metal3 from the limiter's RFIN strip),
+  XCTUNE 17.38u so that RFIN's capacitance at tt on the merged extraction stays 626 fF (AC at
+  433.92 MHz). `signoff run signoff/nunok_detector.toml` (DRC and LVS pass): step 105.1 / 83.4 / 83.0 mV
+  at tt / ss_cold / ff_hot. Cost: ENV's -30 dBm fall at ss_cold 183 ns (142 before), the input's loss
+  at tt 17.5 uS against 12.0 uS.
