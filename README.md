@@ -7,60 +7,22 @@ preamble 1010 and an 8-bit address at 500 kb/s; each bit is a mark of one or two
 period. The analog core is hand-written SPICE on the kit's sg13_lv devices, rhigh, rsil and
 cap_cmim; the logic is synthesisable SystemVerilog for sg13g2_stdcell.
 
-Status, from the CI run of 60b9bf8 (`.ci/run` on a clean clone, empty HOME: 4 passed, 0 failed;
-SIGNOFF OPEN for `signoff/nunok.toml`, every failure on `signoff/pending`; SIGNOFF PASS for the drawn
-detector, threshold and preamp; the four planted faults caught). Holds on transistors (detector,
-threshold and preamp extracted, fingers merged): the own address at -30 dBm wakes at tt, ss_hot and
-ff_hot and a frame one bit away does not; -10 dBm wakes at tt, ss_hot and ff_hot; -36 dBm at tt; the
-all-ones address at tt, ss_hot, ff_hot; restart at tt; offset 9.6 mV at 3 sigma (ff_hot, limit 10);
-listening 0.83 uA; power-down 31 nA; bias start-up 4.58 us (ss_cold, limit 5); the threshold's tau
-at every corner (C_f now 0.5 pF); the model within 3.8 % of the transistors and its frame
-statistics; the logic's reset test and flow. Does not hold: every wake row at ss_cold, quiet_edges
-and the model's tester_word and tester_quiet_edges at ss_cold (the detector's headroom), RFIN within
-+-0.4 V at -10 dBm, one logic bench check, and CI's budget: 3734 s wall and 343 CPU-minutes against 30
-minutes and 170 (this run shared the machine with other simulations; alone, the run of 0c62fa8 took
-2831 s and 271). The replica-biased detector of the plan's "Detector headroom" is drawn on the
-branch detector-headroom and not yet in this tree: its block bench passes its drawn-cell row, and
-its ss_cold -30 dBm frame wakes on the schematic, at about 1.8x a frame's CPU time
-(`doc/failures.md`). The datasheet (`doc/datasheet.md`) is from the earlier run of a213f02.
-
-## Pins
-
-| Pin | Dir | Domain | What |
-|---|---|---|---|
-| RFIN | in | VDDA (DC 0 V through the board's series inductor) | RF input; the kit's ESD pair sits at the pad |
-| EN | in | VDDA/VDDD | high: listen; low: every analog branch off, ENV and THR clamped, logic in reset. Hold low while the supplies come up (the logic has no power-on reset) |
-| CLK | in | VDDD | 8 MHz clock |
-| ADDR[7:0] | in | VDDD | the node's own address (static strap) |
-| TEST | in | VDDD | production test: CMPO shows the comparator, DATA/STROBE the decoded bits |
-| WAKE | out | VDDD | rises when the last 12 bits equal {1010, ADDR}; stays high until EN falls |
-| DATA, STROBE | out | VDDD | TEST high: each decoded bit, with a one-cycle strobe |
-| CMPO | out | VDDD | TEST high: CMP AND NOT SETTLE, through gates |
-| VDDA, VSSA | supply | 1.08-1.32 V | analog |
-| VDDD, VSSD | supply | = VDDA | logic |
-
-## Block diagram
-
-```
- 50 ohm   L 175.2 nH, Q 30 (board)                                VDDA                                         VDDD
- source ----UUU----+-- RFIN -> [detector] -ENV-> [threshold] -SIG = ENV - V_fix-> [preamp] =OUTP/N=> [comparator] -CMP-> [logic] -> WAKE
- -30 dBm           |          2-stage NMOS doubler  |  R_s + PTAT sink: V_fix     \-THR = mean ENV-> PMOS in, diff  hysteresis          PWM decode  DATA STROBE
-                ESD pair,     replica-set rest,     |  R_f + C_f: tau ~4 us, SETTLE shorts R_f                                           addr match  CMPO
-                pad metal     RFIN limiter          \<---------------------------------------------- SETTLE, EN ------------------------/
-                   [bias] subthreshold beta multiplier, start-up, EN power-down -> 25 nA PTAT sinks IB_* to every block      CLK 8 MHz, EN, TEST, ADDR
-```
-
-| Block | File | Does |
-|---|---|---|
-| nunok_bias | `cells/nunok_bias.spice` | beta multiplier I = n Vt ln 8 / R_b (rhigh), cascoded 25 nA sinks, start-up from EN or a supply ramp |
-| nunok_detector | `cells/nunok_detector.spice` | two stacked Dickson doublers of diode-connected NMOS on MIM caps; a replica chain sets ENV's rest; a start-up booster run by the replica's current; an ENV clamp into the replica for strong signals; tuning cap and limiter at RFIN (drawn) |
-| nunok_threshold | `cells/nunok_threshold.spice` | V_fix = I_s R_s on the SIG path; THR = ENV through R_f 5 MOhm and C_f; SETTLE switch; EN clamps (drawn) |
-| nunok_preamp | `cells/nunok_preamp.spice` | PMOS pair, each load a small NMOS diode beside a matched sink (gain ~7); pair and sinks common-centroid with dummies (drawn) |
-| nunok_comparator | `cells/nunok_comparator.spice` | PMOS pair with split tails joined by R_D and C_D (high-pass degeneration: it leads the preamp's pole), NMOS diode loads with cross devices at 0.9x, a steered hysteresis current, a second stage to a rail-to-rail output gated by EN |
-| nunok_afe | `cells/nunok_afe.spice` | joins the five, with estimated loads on the wires between blocks |
-| core layout | `layout/core.py` | klayout.db script: IHP's PCells placed one at a time, wires drawn, into `build/gds/` (`make layout`); pictures in `doc/layout_*.png` |
-| extraction | `layout/extract.toml`, `scripts/merge_fingers.py` | `make extract`: Magic's netlists of the drawn cells (`signoff extract`), their parallel fingers merged into one instance of m fingers with the fingers' mean junctions (design review R14); every configuration simulates these (`extracted` keys) |
-| nunok_logic | `rtl/nunok_logic.sv` | reset, SETTLE, synchroniser, learned bit threshold, history rules, address match, test mode |
+Status. The last whole CI run is that of 60b9bf8 (`.ci/run` on a clean clone, empty HOME: 4 passed, 0
+failed; SIGNOFF OPEN for `signoff/nunok.toml`, every failure on `signoff/pending`; SIGNOFF PASS for the
+drawn detector, threshold and preamp; the four planted faults caught); the results table below is
+that run's. Since then the replica-biased detector of the plan's "Detector headroom" is in this tree
+(drawn; its coupling caps twice the area), and no whole CI has run on it. Single benches on it
+(`signoff sim`, extracted core, named in `signoff/pending`): the own address and the all-ones address
+at -30 dBm wake at every corner, ss_cold included, and the drawn detector's configuration reads a
+-30 dBm step of 105.1 / 83.4 / 83.0 mV at tt / ss_cold / ff_hot (DRC, LVS pass). Does not hold on it:
+the frame's step of 80 mV at ss_hot and ff_hot (76.3, 75.1 mV; 108.5 at tt, 91.6 at ss_cold), V_C
+settling within 3 us (6.5 us at ss_cold from power-up), the bias's start-up
+at ss_cold (5.37 us, limit 5: met at 4.58 us with the old detector), -10 dBm at ss_cold, RFIN within
++-0.4 V at -10 dBm, and CI's budget (the new cell has 94 MOS against 30, about 1.8x a frame's CPU).
+Held from the run of 60b9bf8 and not rerun on the new cell: offset 9.6 mV at 3 sigma, listening
+0.83 uA, power-down 31 nA, the model within 3.8 % and its statistics, quiet_edges and the model's
+tester rows (missed at ss_cold there), the logic's reset test and flow, one logic bench check missed.
+The datasheet (`doc/datasheet.md`) is from the earlier run of a213f02.
 
 ## Results
 

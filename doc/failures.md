@@ -427,7 +427,7 @@ Each entry: what failed, the cause, the fix. Newest last.
   CPU each (mean 183 s) against 147 s alone: a full CI's eight concurrent runs cost about a quarter
   more CPU than the same runs one at a time.
 
-## Detector headroom: replica-biased junctions, first cut (branch detector-headroom, not yet drawn)
+## Detector headroom: replica-biased junctions, first cut (drawn since, and merged into this tree)
 - What: the plan's revised detector (each junction's gate held V_C above its drain by a 2.35 nA keep
   replica on a 0.5 pF MIM, the MIMs charged while SETTLE is high by NMOS followers from copy stacks,
   G1 held by a wide replica), on its block bench at schematic level: -30 dBm step 88.0 / 106.4 /
@@ -530,3 +530,42 @@ Each entry: what failed, the cause, the fix. Newest last.
   433.92 MHz). `signoff run signoff/nunok_detector.toml` (DRC and LVS pass): step 105.1 / 83.4 / 83.0 mV
   at tt / ss_cold / ff_hot. Cost: ENV's -30 dBm fall at ss_cold 183 ns (142 before), the input's loss
   at tt 17.5 uS against 12.0 uS.
+
+## Detector headroom: V_C settling, followers landing off and a keep switch in triode (branch vc-settle, not drawn, not in this tree)
+- What: on the schematic (benches/blocks/detector.sp with the schematic detector, the drawn
+  threshold and preamp), V_C within 5 % only 5.27 us after EN at tt, 9.9 us at ss_cold and ff_hot
+  (plan: 3 us). Under SETTLE the followers held G2-G4 +5 / +7 / +5 % (tt) and +61 / +22 / -26 %
+  (ff_hot) off the 9-10 us level.
+- Cause 1: the keep switch, a PMOS 1u/0.13u on ENB at the replica's drain, is barely on where the
+  gate sits near 0.2 V (G4 at ff_hot); its drop put the replica in triode, so V_C grew as the node
+  fell, and at ff_hot the chain crept over ~100 us to a second state (VTOP 0.17 V, V_C 67-121 mV;
+  a 150 us transient with SETTLE low). Fix: an NMOS switch 0.3u/0.13u on EN at the replica's source
+  (Vgs >= 0.5 V): ff_hot's 150 us state is the 9-10 us one within 7 %.
+- Cause 2: DIBL in the follower. Its Vds (VDDA - G, up to 1 V at ff_hot) is far above the level
+  diode's (its Vgs), and at L 0.5u that lowered its threshold by ~15 mV at tt and ~35 mV at ff_hot.
+  Tried (scratch decks, landing at 5.7 us against the 9.5 us level): the copy at the keep's density
+  with a matched level diode and follower at L 0.5u made ff_hot worse (+138..+250 %) and broke
+  ss_cold's level 2; L 1u: +10..+14 % at ff_hot; L 2u: -5..-14 % at ff_hot and G1 +39 % at ss_cold
+  at 5.7 us (the heavier U nodes slow the copy stacks while the chain starts). Kept: L 1.5u for the
+  follower and the level diode, same W and m: -1.3..+4.6 % at every corner.
+- Also: one follower and one sink a level (the sink on the follower's source SG, which reaches G
+  and H through their transmission gates) in place of one a node: 9 MOS fewer (85), and the gates
+  carry no current, so they drop nothing.
+- Open at ss_cold (schematic, this state): V_C within 5 % 5.9 us after EN from power-up and 9.8 us
+  after EN low for 10 us or 1 ms (the first cut: 3.2 / 9.9 / 9.4 us). After EN low, IB_DET from
+  nunok_bias is 50 % low 1.5 us after EN and 10 % low at 3 us, the chain is still rising (A1 0.40 V
+  at 3 us against 0.50 V), and the followers' targets move with it: G2-G4 are 8-10 % low at 3 us;
+  G1 (no follower; its 25 nA keep on 0.3 pF) is 17 % low at 3 us and 9 % high at 8-9 us, so its
+  9-10 us level is itself not final. From power-up, H2 trails G2 (-18 % at 3 us): with one follower
+  a level it reaches H2 through H2's transmission gate and R1 through the 0.15u tie XTR1, both
+  weak where level 2 sits (G2 ~0.7 V of 1.08 V). Not fixed by sizes here: the bias's restart is
+  the larger part; next steps to try are a wider XTR1 and H2 gate, and G1's keep.
+- Also open at ss_hot: 4.1 us from power-up and after 1 ms low, 3.0 us after 10 us low (the first
+  cut: 1.7-1.8 us). The last node out is G1 (no follower): the start-up booster lifts it to +125 %
+  at 1 us and it undershoots to -5 % at 4 us; G2-G4 come down from +16 % at 2 us. A follower of
+  4 units and a sink of 18 a level (twice the slew for the two nodes, same density) gave 4.0 / 2.0 /
+  4.0 us: the pull-down was not the limit, G1 is. Not traced: whether XKS1 (now an NMOS at VTOP)
+  changed G1's start; the first cut's PMOS at G1 is the next thing to try there.
+- State: the cell of this tree keeps the first cut's PMOS keep switches and L 0.5u followers (so its
+  ff_hot drift over ~100 us is in it); the branch's 85-MOS cell needs the detector redrawn (the keep
+  switches move from the n-well row to the keeps' rows, nine devices go) before it can be merged.
