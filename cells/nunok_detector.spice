@@ -9,8 +9,8 @@
 * drain into VTOP) is shared by the two chains, so its noise moves both alike. G2-G4 (main) and
 * H2-H4 (replica chain) each sit on a 0.5 pF MIM from the junction's drain, kept by a ~2 nA replica.
 * SETTLE: while it is high after EN rises, the replica chain's nodes are tied to the main chain's
-* and each V_C node is driven by an NMOS follower from a copy stack of its level (a copy at ~9x
-* the keep's density under a level diode, the follower at ~9x the level diode's density, so the
+* and each level's two V_C nodes (G and H) are driven by one NMOS follower from a copy stack of
+* its level (a copy at ~9x the keep's density under a level diode, the follower at ~9x the level diode's density, so the
 * two ln shifts cancel) against a sink; neither puts current into the chains. The copy stacks run
 * all the time, so SETTLE's fall moves no chain current: their current into A1, V1 and A2 and the
 * keeps' into R1, R2 and R3 load the two chains near their 7:1 ratio.
@@ -71,8 +71,9 @@ XMS ENV VREF VSSA VSSA sg13_lv_nmos w=2u l=2u m=6 as=0.58p ad=0.58p ps=4.58u pd=
 * of ~0.5 us, so it needs no follower; 0.3 pF to VTOP holds it against D1's Cgs to A1
 XFG1 G1 IB VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XCG1 G1 VTOP cap_cmim w=14.1u l=14.1u
-XKS1 G1 ENB K1 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XK1 K1 G1 VTOP VSSA sg13_lv_nmos w=2u l=0.5u m=23 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* XKS1: NMOS 0.3u/0.13u on EN at K1's source (was a PMOS 1u/0.13u on ENB at its drain): see the keeps below
+XKS1 K1 EN VTOP VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XK1 G1 G1 K1 VSSA sg13_lv_nmos w=2u l=0.5u m=23 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * start-up booster: an NMOS follower from VDDA into G1 while BG is high (below); G1 pulls VTOP
 * up through its replica, and the follower cannot lift G1 past VDDA less its threshold (the first
 * cut's PMOS booster on VTOP took VTOP and G1 to the rail, where the chain locked up)
@@ -84,84 +85,85 @@ XBG1 VDDA BG G1 VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58
 * replica chain's 21 fF more, for the six units of junction gate it lacks, so every node has the
 * same C/I. Each keep:
 * feed 0.3u/7.2u from the IB line (2.2-3.3 nA over the corners; 0.3u wide like the copy feeds, so
-* their ratio holds within 4 %), a PMOS switch 1u/0.13u (off with EN low, so the MIM keeps V_C;
-* wide enough to pass the keep at ff_hot, where G4 sits near 0.2 V) and a 2-unit replica
+* their ratio holds within 4 %), a 2-unit replica (a diode from the node) and under it, at the
+* replica's source, an NMOS switch 0.3u/0.13u on EN (off with EN low, so the MIM keeps V_C; its gate
+* at VSSA then; on, Vgs is VDDA less the junction's drain, >= 0.5 V, so it drops ~0.1 mV). It was a
+* PMOS 1u/0.13u on ENB at the replica's drain: at ff_hot G4 sits near 0.2 V, that PMOS was barely on,
+* its drop put the replica in triode and V_C grew with it; the chain then crept over ~100 us to a
+* second state (VTOP 0.17 V, V_C 67-121 mV)
 XCG2 G2 A1 cap_cmim w=18.26u l=18.26u
 XFG2 G2 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XKS2 G2 ENB K2 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XK2 K2 G2 A1 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XKS2 K2 EN A1 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XK2 G2 G2 K2 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XCG3 G3 V1 cap_cmim w=18.26u l=18.26u
 XFG3 G3 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XKS3 G3 ENB K3 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XK3 K3 G3 V1 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XKS3 K3 EN V1 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XK3 G3 G3 K3 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XCG4 G4 A2 cap_cmim w=18.26u l=18.26u
 XFG4 G4 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XKS4 G4 ENB K4 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XK4 K4 G4 A2 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XKS4 K4 EN A2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XK4 G4 G4 K4 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XCH2 H2 R1 cap_cmim w=18.64u l=18.64u
 XFH2 H2 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XKS5 H2 ENB K5 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XK5 K5 H2 R1 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XKS5 K5 EN R1 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XK5 H2 H2 K5 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XCH3 H3 R2 cap_cmim w=18.64u l=18.64u
 XFH3 H3 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XKS6 H3 ENB K6 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XK6 K6 H3 R2 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XKS6 K6 EN R2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XK6 H3 H3 K6 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XCH4 H4 R3 cap_cmim w=18.64u l=18.64u
 XFH4 H4 IB VDDA VDDA sg13_lv_pmos w=0.3u l=7.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XKS7 H4 ENB K7 VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XK7 K7 H4 R3 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XKS7 K7 EN R3 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XK7 H4 H4 K7 VSSA sg13_lv_nmos w=2u l=0.5u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * copy stacks, one a level, always on: feed 0.3u/1.2u (~6-12 nA) into U, level diode (4 units of
-* 1u/0.5u) U -> P, copy (1 unit, ~9x the keep's density) P -> the main chain's node, so U is that
+* 1u/1.5u, was 1u/0.5u: long like the follower, see there) U -> P, copy (1 unit, ~9x the keep's density) P -> the main chain's node, so U is that
 * node plus V_C plus ln(9) n U_t plus a level-diode drop; always on, since a copy current that
 * stopped with SETTLE moved ENV by ~0.7 mV a nanoamp
 XFU2 U2 IB VDDA VDDA sg13_lv_pmos w=0.3u l=1.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN2 U2 U2 P2 VSSA sg13_lv_nmos w=1u l=0.5u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XN2 U2 U2 P2 VSSA sg13_lv_nmos w=1u l=1.5u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XC2 P2 P2 A1 VSSA sg13_lv_nmos w=2u l=0.5u m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XFU3 U3 IB VDDA VDDA sg13_lv_pmos w=0.3u l=1.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN3 U3 U3 P3 VSSA sg13_lv_nmos w=1u l=0.5u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XN3 U3 U3 P3 VSSA sg13_lv_nmos w=1u l=1.5u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XC3 P3 P3 V1 VSSA sg13_lv_nmos w=2u l=0.5u m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XFU4 U4 IB VDDA VDDA sg13_lv_pmos w=0.3u l=1.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN4 U4 U4 P4 VSSA sg13_lv_nmos w=1u l=0.5u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XN4 U4 U4 P4 VSSA sg13_lv_nmos w=1u l=1.5u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XC4 P4 P4 A2 VSSA sg13_lv_nmos w=2u l=0.5u m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* followers (SETTLE): 2 units of 1u/0.5u at ~9x the level diode's density (the sink's 4.5 x IB's
-* 0.3u/0.6u copy), so the gate lands near the drain node plus V_C; each reaches its node through
-* a transmission gate on while SETTLE is high (off, the follower's source floats and nothing leaks
-* into the node: a PMOS drain switch leaked ~nA through the follower at ff_hot and an NMOS-only
-* switch could not pass the level-2 current at ss_cold); each sink (9 x 0.3u/4u) in series with
-* an NMOS switch on SETTLE: alone, with its gate at VSSA, it leaked 11.8 nA at ff_hot, more than
-* the keep's feed, and the V_C nodes fell below their drains
-XYG2 VDDA U2 SG2 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* followers (SETTLE): one a level, 2 units of 1u/1.5u (was 1u/0.5u) at ~9x the level diode's
+* density (the sink's 4.5 x IB's 0.3u/0.6u copy), so its source SG lands near the drain node plus
+* V_C. L 1.5u for the follower and the level diode: the follower's Vds (VDDA - G, up to 1 V at
+* ff_hot) is far above the diode's, and at L 0.5u that lowered its threshold (DIBL) by ~15 mV at tt
+* and ~35 mV at ff_hot, so the nodes landed 5-10 % (tt) and 20-34 % (ff_hot) above the keeps' V_C;
+* at 1.5u they land within -1..+5 % at every corner (1u: +14 % at ff_hot; 2u: -14 % at ff_hot and a
+* slower start at ss_cold). The level's sink (9 x 0.3u/4u, in series with an NMOS switch on SETTLE:
+* alone, with its gate at VSSA, it leaked 11.8 nA at ff_hot) sits on SG, and SG reaches the level's
+* G and H nodes (same V_C: R1-R3 are tied to A1, V1, A2 while SETTLE is high) through a transmission
+* gate each, on while SETTLE is high, so the gates carry no current and drop nothing (off, SG
+* floats and nothing leaks into the nodes: a PMOS drain switch leaked ~nA through the follower at
+* ff_hot and an NMOS-only switch could not pass the level-2 current at ss_cold). One follower and
+* sink a level replaced one a node (9 MOS fewer: XYH2-4, XZH2-4, XQH2-4)
+XYG2 VDDA U2 SG2 VSSA sg13_lv_nmos w=1u l=1.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XWG2 SG2 SETTLE G2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XVG2 SG2 SB G2 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XZG2 G2 NS ZG2 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XZG2 SG2 NS ZG2 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XQG2 ZG2 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XYH2 VDDA U2 SH2 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XWH2 SH2 SETTLE H2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XVH2 SH2 SB H2 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XZH2 H2 NS ZH2 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQH2 ZH2 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XYG3 VDDA U3 SG3 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XWH2 SG2 SETTLE H2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XVH2 SG2 SB H2 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XYG3 VDDA U3 SG3 VSSA sg13_lv_nmos w=1u l=1.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XWG3 SG3 SETTLE G3 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XVG3 SG3 SB G3 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XZG3 G3 NS ZG3 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XZG3 SG3 NS ZG3 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XQG3 ZG3 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XYH3 VDDA U3 SH3 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XWH3 SH3 SETTLE H3 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XVH3 SH3 SB H3 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XZH3 H3 NS ZH3 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQH3 ZH3 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XYG4 VDDA U4 SG4 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XWH3 SG3 SETTLE H3 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XVH3 SG3 SB H3 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XYG4 VDDA U4 SG4 VSSA sg13_lv_nmos w=1u l=1.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XWG4 SG4 SETTLE G4 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XVG4 SG4 SB G4 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XZG4 G4 NS ZG4 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XZG4 SG4 NS ZG4 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XQG4 ZG4 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XYH4 VDDA U4 SH4 VSSA sg13_lv_nmos w=1u l=0.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XWH4 SH4 SETTLE H4 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XVH4 SH4 SB H4 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XZH4 H4 NS ZH4 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQH4 ZH4 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XWH4 SG4 SETTLE H4 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XVH4 SG4 SB H4 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * while SETTLE is high the replica chain's nodes are tied to the main chain's (they sit at the
 * same voltages at rest), so one copy stack a level serves both chains' gates
 XTR1 R1 SETTLE A1 VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u

@@ -514,3 +514,24 @@ Each entry: what failed, the cause, the fix. Newest last.
   into the PMOS rows; other risers 1.3 um from the four; those four 0.2 um wide. A1 21.5 fF, G2 17.2
   fF; step 80.0, 62.8, 61.7 mV at tt, ss_cold, ff_hot. A1 still carries XCG2's Metal5 bottom plate
   (4.8 fF to VSSA in all): the cell lists XCG2 as G2 A1 and LVS matches a MIM's top plate first.
+
+## Detector headroom: V_C settling, followers landing off and a keep switch in triode (branch vc-settle)
+- What: on the schematic (benches/blocks/detector.sp with the schematic detector, the drawn
+  threshold and preamp), V_C within 5 % only 5.27 us after EN at tt, 9.9 us at ss_cold and ff_hot
+  (plan: 3 us). Under SETTLE the followers held G2-G4 +5 / +7 / +5 % (tt) and +61 / +22 / -26 %
+  (ff_hot) off the 9-10 us level.
+- Cause 1: the keep switch, a PMOS 1u/0.13u on ENB at the replica's drain, is barely on where the
+  gate sits near 0.2 V (G4 at ff_hot); its drop put the replica in triode, so V_C grew as the node
+  fell, and at ff_hot the chain crept over ~100 us to a second state (VTOP 0.17 V, V_C 67-121 mV;
+  a 150 us transient with SETTLE low). Fix: an NMOS switch 0.3u/0.13u on EN at the replica's source
+  (Vgs >= 0.5 V): ff_hot's 150 us state is the 9-10 us one within 7 %.
+- Cause 2: DIBL in the follower. Its Vds (VDDA - G, up to 1 V at ff_hot) is far above the level
+  diode's (its Vgs), and at L 0.5u that lowered its threshold by ~15 mV at tt and ~35 mV at ff_hot.
+  Tried (scratch decks, landing at 5.7 us against the 9.5 us level): the copy at the keep's density
+  with a matched level diode and follower at L 0.5u made ff_hot worse (+138..+250 %) and broke
+  ss_cold's level 2; L 1u: +10..+14 % at ff_hot; L 2u: -5..-14 % at ff_hot and G1 +39 % at ss_cold
+  at 5.7 us (the heavier U nodes slow the copy stacks while the chain starts). Kept: L 1.5u for the
+  follower and the level diode, same W and m: -1.3..+4.6 % at every corner.
+- Also: one follower and one sink a level (the sink on the follower's source SG, which reaches G
+  and H through their transmission gates) in place of one a node: 9 MOS fewer (85), and the gates
+  carry no current, so they drop nothing.
