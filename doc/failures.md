@@ -535,3 +535,18 @@ Each entry: what failed, the cause, the fix. Newest last.
 - Also: one follower and one sink a level (the sink on the follower's source SG, which reaches G
   and H through their transmission gates) in place of one a node: 9 MOS fewer (85), and the gates
   carry no current, so they drop nothing.
+- Open at ss_cold (schematic, this state): V_C within 5 % 5.9 us after EN from power-up and 9.8 us
+  after EN low for 10 us or 1 ms (the first cut: 3.2 / 9.9 / 9.4 us). After EN low, IB_DET from
+  nunok_bias is 50 % low 1.5 us after EN and 10 % low at 3 us, the chain is still rising (A1 0.40 V
+  at 3 us against 0.50 V), and the followers' targets move with it: G2-G4 are 8-10 % low at 3 us;
+  G1 (no follower; its 25 nA keep on 0.3 pF) is 17 % low at 3 us and 9 % high at 8-9 us, so its
+  9-10 us level is itself not final. From power-up, H2 trails G2 (-18 % at 3 us): with one follower
+  a level it reaches H2 through H2's transmission gate and R1 through the 0.15u tie XTR1, both
+  weak where level 2 sits (G2 ~0.7 V of 1.08 V). Not fixed by sizes here: the bias's restart is
+  the larger part; next steps to try are a wider XTR1 and H2 gate, and G1's keep.
+- Also open at ss_hot: 4.1 us from power-up and after 1 ms low, 3.0 us after 10 us low (the first
+  cut: 1.7-1.8 us). The last node out is G1 (no follower): the start-up booster lifts it to +125 %
+  at 1 us and it undershoots to -5 % at 4 us; G2-G4 come down from +16 % at 2 us. A follower of
+  4 units and a sink of 18 a level (twice the slew for the two nodes, same density) gave 4.0 / 2.0 /
+  4.0 us: the pull-down was not the limit, G1 is. Not traced: whether XKS1 (now an NMOS at VTOP)
+  changed G1's start; the first cut's PMOS at G1 is the next thing to try there.
