@@ -531,7 +531,7 @@ Each entry: what failed, the cause, the fix. Newest last.
   at tt / ss_cold / ff_hot. Cost: ENV's -30 dBm fall at ss_cold 183 ns (142 before), the input's loss
   at tt 17.5 uS against 12.0 uS.
 
-## Detector headroom: V_C settling, followers landing off and a keep switch in triode (branch vc-settle, not drawn, not in this tree)
+## Detector headroom: V_C settling, followers landing off and a keep switch in triode (branch vc-settle, now merged and drawn)
 - What: on the schematic (benches/blocks/detector.sp with the schematic detector, the drawn
   threshold and preamp), V_C within 5 % only 5.27 us after EN at tt, 9.9 us at ss_cold and ff_hot
   (plan: 3 us). Under SETTLE the followers held G2-G4 +5 / +7 / +5 % (tt) and +61 / +22 / -26 %
@@ -566,6 +566,17 @@ Each entry: what failed, the cause, the fix. Newest last.
   4 units and a sink of 18 a level (twice the slew for the two nodes, same density) gave 4.0 / 2.0 /
   4.0 us: the pull-down was not the limit, G1 is. Not traced: whether XKS1 (now an NMOS at VTOP)
   changed G1's start; the first cut's PMOS at G1 is the next thing to try there.
-- State: the cell of this tree keeps the first cut's PMOS keep switches and L 0.5u followers (so its
-  ff_hot drift over ~100 us is in it); the branch's 85-MOS cell needs the detector redrawn (the keep
-  switches move from the n-well row to the keeps' rows, nine devices go) before it can be merged.
+- State: merged with the coupling caps of the section before and drawn (the keep switches moved from
+  the n-well row into the keeps' rows, nine devices gone).
+
+## Power-down current at ff_hot: 67.0 nA (limit 50), the whole CI run of f896c41
+- What: `supply` at ff_hot read off_na = 67.0 with the replica-biased detector (31.0 with the old
+  one); the detector alone drew 45.0 nA with EN low (its VDDA split out in a copy of the deck).
+- Cause: with EN low SETTLE is high (the logic holds it so), so each copy stack's follower, its
+  transmission gate and its sink, switched by SETTLE alone, made a path from VDDA to VSSA: six
+  followers at 6.3 nA each, with their gates U and the sinks' line NS within 2 mV of VSSA. At 70 C
+  and ff, Vgs = 0 is not off for the follower's 1u/0.5u at a Vds of 1.3 V nor for the 0.3u/4u sinks.
+  The branch vc-settle's cell (three followers at L 1.5u) drew 22.6 nA.
+- Fix: the three sinks' SETTLE switches share one NMOS on EN (XQE, 2u/0.5u) to VSSA, so with EN low
+  the path holds two off devices in series: the detector 9.6 nA, the core 31.6 nA (schematic
+  detector, supply deck at ff_hot).
