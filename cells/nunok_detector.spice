@@ -143,33 +143,35 @@ XC4 P4 P4 A2 VSSA sg13_lv_nmos w=2u l=0.5u m=1 as=0.58p ad=0.58p ps=4.58u pd=4.5
 * floats and nothing leaks into the nodes: a PMOS drain switch leaked ~nA through the follower at
 * ff_hot and an NMOS-only switch could not pass the level-2 current at ss_cold). One follower and
 * sink a level replaced one a node (9 MOS fewer: XYH2-4, XZH2-4, XQH2-4)
-XYG2 VDDA U2 SG2 VSSA sg13_lv_nmos w=1u l=1.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYG2 YD U2 SG2 VSSA sg13_lv_nmos w=1u l=1.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XWG2 SG2 SETTLE G2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XVG2 SG2 SB G2 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XZG2 SG2 NS ZG2 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQG2 ZG2 SETTLE ZE VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XQG2 ZG2 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XWH2 SG2 SETTLE H2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XVH2 SG2 SB H2 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XYG3 VDDA U3 SG3 VSSA sg13_lv_nmos w=1u l=1.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYG3 YD U3 SG3 VSSA sg13_lv_nmos w=1u l=1.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XWG3 SG3 SETTLE G3 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XVG3 SG3 SB G3 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XZG3 SG3 NS ZG3 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQG3 ZG3 SETTLE ZE VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XQG3 ZG3 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XWH3 SG3 SETTLE H3 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XVH3 SG3 SB H3 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XYG4 VDDA U4 SG4 VSSA sg13_lv_nmos w=1u l=1.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XYG4 YD U4 SG4 VSSA sg13_lv_nmos w=1u l=1.5u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XWG4 SG4 SETTLE G4 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XVG4 SG4 SB G4 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XZG4 SG4 NS ZG4 VSSA sg13_lv_nmos w=0.3u l=4u m=9 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XQG4 ZG4 SETTLE ZE VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XQG4 ZG4 SETTLE VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XWH4 SG4 SETTLE H4 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XVH4 SG4 SB H4 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-* the three sinks' switches share one NMOS on EN to VSSA: with EN low SETTLE is high, and a sink
-* path switched by SETTLE alone let each follower leak ~4 nA at ff_hot from VDDA through its sink
-* (the followers' gates U and the sinks' line NS at VSSA, but Vgs = 0 at 70 C is not off enough);
-* in series with an off device the path's leakage falls to that device's at a small Vds.
-* 2u/0.5u: carries the three sinks' ~0.35 uA (tt) while SETTLE is high with a few mV drop
-XQE ZE EN VSSA VSSA sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* the followers' drains (YD) from VDDA through one PMOS on ENB: with EN low SETTLE is high, and the
+* follower, its transmission gate and its sink made a path from VDDA to VSSA; each follower leaked
+* ~4 nA at ff_hot (its gate U and the sinks' line NS at VSSA, but Vgs = 0 at 70 C and a Vds of
+* 1.3 V is not off). With the switch off, the followers see only its leakage. A switch at the sinks'
+* foot instead (the first cut of this fix) left SG, G and H with no DC path with EN low, and the
+* operating point failed to converge. 2u/0.13u: carries the three followers' ~0.35 uA (tt) while
+* SETTLE is high with a few mV drop
+XYE YD ENB VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * while SETTLE is high the replica chain's nodes are tied to the main chain's (they sit at the
 * same voltages at rest), so one copy stack a level serves both chains' gates
 XTR1 R1 SETTLE A1 VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
