@@ -16,7 +16,8 @@
 * keeps' into R1, R2 and R3 load the two chains near their 7:1 ratio.
 * Strong signals: a clamp from ENV into VREF (XMCL) compresses the -10 dBm envelope (review R3).
 * EN = 0: IB gate to VDDA (every PMOS off), ENV clamped to VSSA, VTOP and G1 left to float, the
-* keep replicas switched out so that the MIMs keep V_C through short power-downs.
+* keep replicas switched out so that the MIMs keep V_C through short power-downs, the followers'
+* drains cut from VDDA (XYE), since SETTLE stays high while EN is low.
 * Figures: benches/blocks/detector.sp (schematic) at ss_cold, tt, ss_hot and ff_hot.
 * Junction areas: as = ad = W*0.29u, ps = pd = 2*(W+0.29u).
 .subckt nunok_detector RFIN ENV IB VDDA VSSA EN SETTLE
@@ -31,10 +32,13 @@ XSIN SB SETTLE VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u as=0.0435p ad=0.0435p ps=0.
 
 * bias: diode PMOS takes the bias block's 25 nA; long L for mirror matching
 XMP0 IB IB VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* EN's rise kicks the IB line down through 96 fF (ENB falls): the line carries ~35 um2 of PMOS
+* EN's rise kicks the IB line down through XCK (ENB falls): the line carries ~35 um2 of PMOS
 * gate, which the bias's 25 nA alone took ~4 us to pull down at ss_cold; with the kick the chain
-* is up ~0.5 us after EN
-XCK IB ENB cap_cmim w=8u l=8u
+* is up ~0.5 us after EN. 12u square (~0.2 pF), was 8u: the drawn line adds ~45 fF of wiring
+* (36 fF to VDDA), which took the kick's share down, and at ss_cold the drawn cell's level 2 was
+* still 21 % low when SETTLE fell (the startup bench's A copy, capacitance to the supplies only);
+* 10u: -4.0 %, 12u: -2.6 % there (tt and ff_hot unchanged)
+XCK IB ENB cap_cmim w=12u l=12u
 * EN = 0 pulls the mirror gate to VDDA so every PMOS branch is off
 XMPOFF IB EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * top source: 7 x 25 nA = 175 nA; G1's replica adds its 25 nA into VTOP, so VTOP takes 200 nA

@@ -713,6 +713,7 @@ def detector():
     # Sizes from cells/nunok_detector.spice (um), one finger a unit (m = k drawn as k fingers, merged back by
     # scripts/merge_fingers.py); the other devices' sizes stand in their rows below.
     W_D, L_D = 2.0, 0.5          # the chains' unit: XD1..XD4 (7 each), XR1..XR4, XK1 (23), XK2..XK7 (2 each), XC2..4, XBG1
+    W_Y, L_Y = 1.0, 1.5          # the followers XYG2..4 (2 each) and the level diodes XN2..4 (4 each)
     W_L, L_L = 40.0, 0.13        # XML1, XML2
     CC_W, CC_L = 16.4, 8.2       # XCC1, XCC2: cap_cmim 16.4 (along x) by 8.2, one over the other beside XCG2
     CT_SIDE = 17.38              # XCTUNE
@@ -720,9 +721,11 @@ def detector():
     # the left (its gates contacted towards the trunks) beside the main chain's 7 columns; over them a band
     # of three Metal2 lines (ENV, V1, G3). Over the band, the rows of the six V_C nodes' devices in slices,
     # one a node (H2, G2, G4, H4, G3, H3 from the left; G2's and G4's over the columns where A1 and A2 rise):
-    # keeps, the copy stacks' diodes and copies; followers and the sinks' switches; the sinks; then in the
-    # n-well the feeds, keep switches and transmission gates' PMOS, the replica chain's band (R1..R3, H2..H4)
-    # and the bias and switch PMOS row; over the n-well the G1 keep row and the VREF mirror and logic row.
+    # keeps with their switches, the copy stacks' diodes and copies; followers, transmission gates' NMOS and
+    # the sinks' switches; the sinks; then in the n-well the feeds and transmission gates' PMOS, the replica
+    # chain's band (R1..R3, H2..H4) and the bias and switch PMOS row; over the n-well the G1 keep row and the
+    # VREF mirror and logic row. One follower and sink a level, in its G slice: its source S reaches the
+    # H slice beside it.
     # The MIMs lie over the rows in three rows: XCG2, XCC1 over XCC2, XCG4 and XCTUNE at the bottom (XCG2
     # and XCC1 on one Metal5 plate, A1; XCC2 and XCG4 on another, A2), then the replica chain's MIMs, XCG3
     # and XCH1, then XCH4, XCG1, XCTOP and XCK.
@@ -733,11 +736,11 @@ def detector():
     # slices' own nodes (keep, follower source, sink switch, copy stack) are risers within their slice.
     # XCG2 and XCG4 have their bottom plates on A1 and A2: the cell lists their top plates (first) on G2
     # and G4, and LVS compares a MIM's plates in that order.
-    ORDER = ["VDDA", "EN", "ENB", "SB", "SETTLE", "NS", "NSA", "BGA", "BG", "IB", "K1", "CL",
+    ORDER = ["VDDA", "EN", "ENB", "SB", "SETTLE", "NS", "YD", "NSA", "BGA", "BG", "IB", "K1", "CL",
              "VTOP", "R1", "R2", "R3", "VREF", "G1", "H2", "H3", "H4", "V1", "G3", "ENV", "VSSA"]
     x0 = 0.0
-    SW = 12.5                    # a slice's width
-    x_rep = 11.0                 # the replica column; the G2 slice starts 1.5 right of it
+    SW = 13.0                    # a slice's width (12.5 held the H slices' NKA row before its keep switch came in)
+    x_rep = 11.0                 # the replica column; the G2 slice starts 2.0 right of it
 
     # limiter: XML1 (VSSA | gate RFIN | RFIN) under XML2 (RFIN | gate VSSA | VSSA) on one RFIN diffusion,
     # between the bottom tap and the tap under the junctions
@@ -814,12 +817,12 @@ def detector():
 
     # slices: one a V_C node (X), its drain node (D), its copy stack's nodes (U, P) and its own nodes
     # (keep K, follower source S, sink Z); G slices also hold the copy and the SETTLE tie (R: the replica's node)
-    SL = [dict(X="H2", D="R1", U="U2", P="P2", K="K5", S="SH2", Z="ZH2"),
+    SL = [dict(X="H2", D="R1", U="U2", P="P2", K="K5", S="SG2"),
           dict(X="G2", D="A1", U="U2", P="P2", K="K2", S="SG2", Z="ZG2", R="R1"),
           dict(X="G4", D="A2", U="U4", P="P4", K="K4", S="SG4", Z="ZG4", R="R3"),
-          dict(X="H4", D="R3", U="U4", P="P4", K="K7", S="SH4", Z="ZH4"),
+          dict(X="H4", D="R3", U="U4", P="P4", K="K7", S="SG4"),
           dict(X="G3", D="V1", U="U3", P="P3", K="K3", S="SG3", Z="ZG3", R="R2"),
-          dict(X="H3", D="R2", U="U3", P="P3", K="K6", S="SH3", Z="ZH3")]
+          dict(X="H3", D="R2", U="U3", P="P3", K="K6", S="SG3")]
     for k, s in enumerate(SL):
         s["x"] = um(x0 + k * SW)
 
@@ -831,69 +834,90 @@ def detector():
     def U(name, model, w, l, bot, gate, top, tie=None):
         return Unit(name, model, w, l, bot, gate, top, tie)
 
-    # row NKA: keeps (2 units, D -> K, gate X), copy stacks' level diodes (4 units of 1u/0.5u, U -> P) in the
-    # H slices, the copy (D -> P) and the SETTLE tie (D -> R) in the G slices; D's line below, nearest the
-    # junctions
-    above = [slot("X"), slot("K"), slot("P"), slot("R"), "SETTLE"]
-    below = [slot("D")]
+    # row NKA: keeps (2 units, X -> K, gate X) and their switches (D -> K, gate EN), copy stacks' level
+    # diodes (4 units of 1u/1.5u, U -> P) in the H slices, the copy (D -> P) and the SETTLE tie (D -> R) in
+    # the G slices; D's and X's lines below, nearest the junctions. SETTLE's line first over the row, EN's
+    # between it and the nodes' lines: beside R's (as drawn first) its fall pulled the replica chain's
+    # R and H nodes, which sit on their MIMs with little capacitance to VSSA, by 18-20 mV
+    # The SETTLE tie is drawn R -> D: a unit's gate stub runs up beside its top strip's, and beside R
+    # (a replica node, on its MIM with little capacitance to VSSA) it carried SETTLE's fall into it
+    above = ["SETTLE", "EN", slot("K"), slot("P"), slot("D")]
+    below = [slot("D"), slot("X"), slot("R")]
     y0 = next_y0(y_band[BAND[-1]] + 0.6, below)
     segs = []
     for s in SL:
-        keep = [U("XK", "nmos", W_D, L_D, s["D"], s["X"], s["K"]) for _ in range(2)]
+        keep = [U("XKS", "nmos", 0.3, 0.13, s["D"], "EN", s["K"])]
+        keep += [U("XK", "nmos", W_D, L_D, s["X"], s["X"], s["K"], tie="bot") for _ in range(2)]
         if "R" in s:
-            units = [U("XTR", "nmos", 0.15, 0.13, s["D"], "SETTLE", s["R"]),
+            units = [U("XTR", "nmos", 0.15, 0.13, s["R"], "SETTLE", s["D"]),
                      U("XC", "nmos", W_D, L_D, s["D"], s["P"], s["P"], tie="top")] + keep
             segs.append((s["x"], units, None, LOCAL))
         else:
-            units = [U("XN", "nmos", 1.0, 0.5, s["U"], s["U"], s["P"], tie="bot") for _ in range(4)] + keep
+            units = [U("XN", "nmos", W_Y, L_Y, s["U"], s["U"], s["P"], tie="bot") for _ in range(4)] + keep
             segs.append((s["x"], units, s["U"], LOCAL))
     _, tap_hi, (_, x_row) = seg_row(d, segs, y0, above, below, "VSSA")
-    # row NKB: followers (2 units, VDDA -> S, gate U), the SETTLE switch S -> X and the sink's switch Z -> VSSA
-    above = ["VDDA", slot("U"), slot("X"), slot("Z"), "SETTLE"]
-    below = [slot("S")]
+    # row NKB: in the G slices the follower (2 units, YD -> S, gate U; YD: VDDA through XYE) and the sink's
+    # switch (Z -> VSSA); in every slice the transmission gate's NMOS S -> X (gate SETTLE)
+    # (SETTLE first, away from the V_C nodes' lines; the transmission gate drawn X -> S, so that its gate
+    # stub runs beside S, not beside the V_C node)
+    above = ["SETTLE", "YD", slot("U"), slot("S")]
+    below = [slot("S"), slot("Z"), slot("X")]
     y0 = next_y0(tap_hi, below)
-    segs = [(s["x"], [U("XY", "nmos", 1.0, 0.5, s["S"], s["U"], "VDDA"),
-                      U("XY", "nmos", 1.0, 0.5, s["S"], s["U"], "VDDA"),
-                      U("XW", "nmos", 0.3, 0.13, s["S"], "SETTLE", s["X"]),
-                      U("XQ", "nmos", 1.0, 0.5, "VSSA", "SETTLE", s["Z"])], None, LOCAL) for s in SL]
-    _, tap_hi, _ = seg_row(d, segs, y0, above, below, "VSSA", tap_below=False)
-    # row NZ: the sinks, 9 units of 0.3u/4u a node under one NS band each (Z -> X, X on top, towards the
-    # PMOS); the NS diode (2 units) at the last slice's end
-    above = [slot("X")]
+    segs = []
+    for s in SL:
+        units = [U("XW", "nmos", 0.3, 0.13, s["X"], "SETTLE", s["S"])]
+        if "Z" in s:
+            units = [U("XY", "nmos", W_Y, L_Y, s["S"], s["U"], "YD") for _ in range(2)] + units
+            units.append(U("XQ", "nmos", 1.0, 0.5, s["Z"], "SETTLE", "VSSA"))
+        segs.append((s["x"], units, None, LOCAL))
+    # (its upper tap across the whole row: the NS diode over it reaches past the last slice's one unit)
+    _, tap_hi, _ = seg_row(d, segs, y0, above, below, "VSSA", tap_below=False, taps_x=(x0 - 0.3, x_row + 0.3))
+    # row NZ: the sinks, 9 units of 0.3u/4u a level under one NS band each in the G slices (Z -> S, S on
+    # top, towards the PMOS); the NS diode (2 units) at the last slice's end
+    above = [slot("S")]
     below = [slot("Z")]
     y0 = next_y0(tap_hi, below)
     segs = []
     for k, s in enumerate(SL):
-        units = [U("XZ", "nmos", 0.3, 4.0, s["Z"], "NS", s["X"]) for _ in range(9)]
+        units = [U("XZ", "nmos", 0.3, 4.0, s["Z"], "NS", s["S"]) for _ in range(9)] if "Z" in s else []
         if k == len(SL) - 1:
             units += [U("XNSD", "nmos", 0.3, 4.0, "VSSA", "NS", "NS") for _ in range(2)]
-        segs.append((s["x"], units, "NS", LOCAL))
+        if units:
+            segs.append((s["x"], units, "NS", LOCAL))
     _, tap_hi, _ = seg_row(d, segs, y0, above, below, "VSSA", tap_below=False)
-    # PMOS rows in one n-well, 1 um clear of the substrate tap. Row P2: each node's feed (0.3u/7.2u from IB),
-    # keep switch (X -> K, gate ENB) and transmission gate's PMOS (X -> S, gate SB); the copy stacks' feeds
-    # (0.3u/1.2u) in the G slices
+    # PMOS rows in one n-well, 1 um clear of the substrate tap. Row P2: each node's feed (0.3u/7.2u from IB)
+    # and transmission gate's PMOS (X -> S, gate SB); the copy stacks' feeds (0.3u/1.2u) in the G slices
     well_lo = um(tap_hi + TAP_H + 1.0)
-    # (X below, towards the NMOS rows)
-    above = [slot("K"), slot("S"), "IB", "ENB", "SB"]
+    # (X below, towards the NMOS rows). IB, SB and S with a VDDA shield line between each two: SB swings
+    # rail to rail when SETTLE falls and S moves then too; with IB beside SB (12.3 fF along the row) the
+    # charge SETTLE's fall put on IB_DET read as a 5 % step of its 100 ns mean on the startup bench
+    # (5.36 us for the bias at tt, 1.70 us with the schematic detector)
+    above = ["IB", None, "SB", None, slot("S")]
     below = [slot("X"), slot("U")]
     y0 = next_y0(well_lo + 0.4, below)
     segs = []
     for s in SL:
         units = [U("XF", "pmos", 0.3, 7.2, s["X"], "IB", "VDDA"),
-                 U("XKS", "pmos", 1.0, 0.13, s["X"], "ENB", s["K"]),
                  U("XV", "pmos", 0.5, 0.13, s["X"], "SB", s["S"])]
         if "R" in s:
             units.append(U("XFU", "pmos", 0.3, 1.2, s["U"], "IB", "VDDA"))
         segs.append((s["x"], units, None, LOCAL))
     _, tap_hi, _ = seg_row(d, segs, y0, above, below, "VDDA", taps_x=(x0 - 0.3, x_row + 0.3))
+    act_top = um(tap_hi - 0.7 - TRACK * len(above))
+    for k, slot_k in enumerate(above):
+        if slot_k is None:
+            y = um(act_top + 0.6 + TRACK * k)
+            d.hwire(M2, x0 - 0.2, x_row + 0.3, y)
+            d.line("VDDA", M2, y, x0, x_row + 0.3)
     # the replica's nodes' band over it, under row P1
     for k, net in enumerate(BAND2):
         y_band[net] = um(tap_hi + TAP_H + 0.6 + TRACK * k)
     tap_hi = um(y_band[BAND2[-1]] + 0.6)
     # row P1: the IB mirror under one poly band (XMPJ, the top source's 7 units about XMP0, G1's feed, a dummy
-    # at each end), then the switches and inverters' PMOS, the sink line's feed and switch, G1's keep switch
-    above = ["VTOP", "BG", "G1", "IB", "ENB", "EN", "SB", "SETTLE", "NSA", "NS", "BGA"]
-    below = ["BGA", "NSA", "K1"]
+    # at each end), then the switches and inverters' PMOS, the sink line's feed and switch, the followers'
+    # drain switch
+    above = ["VTOP", "BG", "G1", "IB", "ENB", "EN", "SB", "SETTLE", "NSA", "NS", "BGA", "YD"]
+    below = ["BGA", "NSA"]
     y0 = next_y0(tap_hi, below)
     mirror = {"T": U("XMPT", "pmos", 1.0, 2.0, "VDDA", "IB", "VTOP"),
               "P": U("XMP0", "pmos", 1.0, 2.0, "VDDA", "IB", "IB"),
@@ -906,19 +930,20 @@ def detector():
              U("XNSF", "pmos", 0.3, 0.6, "VDDA", "IB", "NSA"),
              U("XNSS", "pmos", 0.5, 0.13, "NSA", "SB", "NS"),
              U("XMPJS", "pmos", 0.5, 0.13, "VDDA", "SB", "BGA"),
-             U("XKS1", "pmos", 1.0, 0.13, "K1", "ENB", "G1")]
+             U("XYE", "pmos", 2.0, 0.13, "VDDA", "ENB", "YD")]
     band = [mirror[ch] for ch in "DJTTTPTTTTFD"]
     x_logic = um(x0 + 0.6 + len(band) * (1.0 + SHARED_GAP) + 2.0)
     p1, tap_hi, _ = seg_row(d, [(x0, band, "IB", ()), (x_logic, logic, None, ())], y0, above, below,
                            "VDDA", taps_x=(x0 - 0.3, x_row + 0.3))
     nwell(d, x0 - 1.0, well_lo, x_row + 1.0, tap_hi + TAP_H + 0.4)
-    # over the n-well, 1 um clear of it: row NX, G1's keep replica, 23 units under one G1 band (VTOP -> K1),
-    # and the start-up follower XBG1
-    above = ["K1", "BG", "VDDA"]
-    below = ["VTOP", "G1"]
+    # over the n-well, 1 um clear of it: row NX, G1's keep replica, 23 units under one G1 band (K1 -> G1, a
+    # diode), its switch (VTOP -> K1, gate EN) and the start-up follower XBG1
+    above = ["K1", "BG", "VDDA", "EN"]
+    below = ["VTOP", "G1", "K1"]
     y0 = next_y0(um(tap_hi + TAP_H + 0.4 + 1.0), below)
-    units = [U("XK1", "nmos", W_D, L_D, "VTOP", "G1", "K1") for _ in range(23)]
-    units += [U("XBG1", "nmos", W_D, L_D, "G1", "BG", "VDDA")]
+    units = [U("XK1", "nmos", W_D, L_D, "K1", "G1", "G1") for _ in range(23)]
+    units += [U("XKS1", "nmos", 0.3, 0.13, "VTOP", "EN", "K1"),
+              U("XBG1", "nmos", W_D, L_D, "G1", "BG", "VDDA")]
     _, tap_hi, _ = seg_row(d, [(x0, units, "G1", ())], y0, above, below, "VSSA",
                            taps_x=(x0 - 0.3, x_row + 0.3))
     # row NV: the VREF diode, ENV sink (6) and booster comparator (2) under one VREF band with a dummy at each
@@ -943,13 +968,13 @@ def detector():
     y_rows_top = um(tap_hi + TAP_H + 0.4)
 
     # risers of the slices' nodes: each node's lines (from the rows' tracks) run on to its riser in its own
-    # slice (U and P: in the G slice of their level's pair); A1, G2, A2 and G4 rise from the junctions
+    # slice (U, P and S: in the G slice of their level's pair); A1, G2, A2 and G4 rise from the junctions
     pair = {0: 1, 1: 1, 2: 2, 3: 2, 4: 4, 5: 4}
     lines = {}
     for net, y, xa, xb, local in d.tracks:
         if net in LOCAL:
             k = min(len(SL) - 1, int((xa - x0) / SW))
-            if net in slot("U") + slot("P"):
+            if net in slot("U") + slot("P") + slot("S"):
                 k = pair[k]
             lines.setdefault((net, k), []).append((y, xa, xb))
 
@@ -1048,7 +1073,7 @@ def detector():
     y_b = um(y_isl + 0.82 + 1.64 - 0.31 + 0.1)
     row_b = mim_row([(18.64, "H2", "R1"), (18.26, "G3", "V1"), (18.64, "H3", "R2"), (6.0, "V1", "VSSA")], y_b)
     y_c = um(max(c.metal5.top for c in row_b) + 0.22 + 0.62 + 0.82 + 1.64 - 0.31 + 0.1)
-    mim_row([(18.64, "H4", "R3"), (14.1, "G1", "VTOP"), (23.0, "VTOP", "VSSA"), (8.0, "IB", "ENB")], y_c)
+    mim_row([(18.64, "H4", "R3"), (14.1, "G1", "VTOP"), (23.0, "VTOP", "VSSA"), (12.0, "IB", "ENB")], y_c)
 
     # the risers
     for key, (lo, hi) in spans.items():

@@ -577,6 +577,40 @@ Each entry: what failed, the cause, the fix. Newest last.
   followers at 6.3 nA each, with their gates U and the sinks' line NS within 2 mV of VSSA. At 70 C
   and ff, Vgs = 0 is not off for the follower's 1u/0.5u at a Vds of 1.3 V nor for the 0.3u/4u sinks.
   The branch vc-settle's cell (three followers at L 1.5u) drew 22.6 nA.
-- Fix: the three sinks' SETTLE switches share one NMOS on EN (XQE, 2u/0.5u) to VSSA, so with EN low
-  the path holds two off devices in series: the detector 9.6 nA, the core 31.6 nA (schematic
-  detector, supply deck at ff_hot).
+- Fix, first cut: the three sinks' SETTLE switches behind one NMOS on EN (XQE, 2u/0.5u): the
+  detector 9.6 nA, the core 31.6 nA (schematic detector, supply deck at ff_hot). It left SG, G, H, K
+  and the sinks' nodes with no DC path with EN low, and the startup bench's operating point failed
+  (dynamic and true gmin stepping and source stepping all failed at ss_cold; ngspice went on from a
+  state with VTOP at 1.0 V, and copy C's V_C read 1-100 mV).
+- Fix kept: the followers' drains through one PMOS on ENB (XYE, 2u/0.13u), the sinks' switches to
+  VSSA as before: the operating point converges, the detector draws 10.5 nA with EN low (schematic)
+  and the core 32.3 nA at ff_hot on the drawn cell (`signoff sim ... supply --corner ff_hot`).
+
+## Detector drawn with the vc-settle cell: SETTLE's fall kicked IB_DET and the V_C nodes
+- What: on the first drawing of the 86-MOS cell the startup bench read the bias settled at 5.36 us
+  at tt (limit 5; 1.70 us with the schematic detector), ENV 10 us from its operating point, and the
+  replica nodes R3 and H4 18-20 mV down the moment SETTLE fell (A copy of the deck, tt, extracted).
+- Cause: wiring capacitance to the lines that switch when SETTLE falls: IB beside SB along the PMOS
+  row (12.3 fF; IB_DET's 100 ns mean read a step of more than 5 % from the charge), and SETTLE's line
+  beside the replica nodes' lines and the SETTLE tie's gate stub beside R's. A replica pair (H on
+  its MIM to R) has little capacitance to VSSA, so 1 fF of SETTLE moved it by ~10 mV; with the
+  caps to SETTLE and SB taken out of the extracted netlist the kicks fell to ~1 mV.
+- Fix: the PMOS row's lines IB, SB and S with a VDDA shield line between each two (IB-SB 12.3 to
+  <0.7 fF); SETTLE's lines first over the NMOS rows, away from the nodes' lines; the SETTLE tie drawn
+  R -> D and the transmission gate's NMOS X -> S, so that their gate stubs run beside D and S. Bias
+  settled at 1.72 us at tt, 1.69 at ff_hot, 1.75 at ss_hot (5.37 at ss_cold, as before). Still open:
+  a kick of ~4 mV on ENV and 5-9 mV on the chain's nodes at SETTLE's fall, which the keeps take
+  several microseconds to undo (V_C settling 7-10 us at tt, ss_hot and ff_hot on the startup bench).
+
+## Detector drawn: at ss_cold the chain started late and level 2 missed its V_C at SETTLE's fall
+- What: on the drawn cell the startup bench at ss_cold read V_C of G2 and H2 43 % and 52 % low 1 us
+  after SETTLE fell, still 41-49 % low at 10 us; G1 up to +100 %; ENV never within 5 mV of its
+  operating point in 24 us. The schematic detector in the same deck: within 3 % at SETTLE's fall.
+- Cause: the IB line's wiring (36 fF to VDDA, 6.6 fF to VSSA): EN's rise kicks IB down through XCK
+  (IB to ENB), and the wiring took the kick's share down, so the feeds and the chain started late;
+  level 2's copy stack then lagged the rising chain when SETTLE fell, and the keep (1.4 nA feed at
+  ss_cold on 0.5 pF) needs tens of microseconds to undo 80 mV. With only the IB line's supply
+  capacitance in the extracted netlist the miss came back; with every other supply capacitance and
+  not IB's it did not.
+- Fix: XCK 12u square (was 8u): V_C within 5 % 4.3 us after EN at ss_cold, ENV within 5 mV at
+  5.25 us (startup bench, drawn cell); 10u left level 2 4 % low at SETTLE's fall.
