@@ -1,7 +1,7 @@
 // The behavioural model's ENV step against input power, measured as benches/model/detector_law.sp
 // measures the transistors: EN rises at 0.2 us, SETTLE falls 42 clock cycles later (the logic's
-// timing), a 1333 ns mark starts at 6 us; the step is ENV's mean over the mark's last 100 ns
-// (7.233-7.333 us) less its mean over 5.85-5.95 us. One such run (EN low, then high) at each power
+// timing), a 1333 ns mark starts at 16 us; the step is ENV's mean over the mark's last 100 ns
+// (17.233-17.333 us) less its mean over 15.85-15.95 us. One such run (EN low, then high) at each power
 // of POWERS, the list of scripts/model_char.py (fit powers and -30 dBm). Prints
 // model_step_mv_m40 and so on. Run by scripts/model_char.py with +model_params=FILE.
 `timescale 1ns / 1ps
@@ -37,7 +37,7 @@ module model_tb;
       rest_sum = 0; end_sum = 0; rest_n = 0; end_n = 0;
       #200 en = 1'b1;
       #(42 * 125) settle = 1'b0;
-      #(5850 - 200 - 42 * 125) sampling_rest = 1'b1;
+      #(15850 - 200 - 42 * 125) sampling_rest = 1'b1;
       #100 sampling_rest = 1'b0;
       #50 rf_on = 1'b1;
       #1233 sampling_end = 1'b1;

@@ -2,13 +2,13 @@
 * The detector fed by nunok_bias and loaded by its next stages (the threshold network and the
 * preamp's gates, themselves biased by nunok_bias), the RF input through the board (50 ohm source,
 * the matching L of Q 30, ESD diodes and pad), SETTLE from a kit buffer at the logic's timing.
-* One 1-mark (1333 ns) at 6 us, EN rising at 0.2 us, to tfall after the mark's end. The same deck
+* One 1-mark (1333 ns) at 16 us, EN rising at 0.2 us, to tfall after the mark's end. The same deck
 * runs at each power of the list `powers` (tags such as m40 for -40 dBm, set by
 * scripts/model_char.py in a .control block ahead of this one; alterparam and reset, one ngspice
 * session), each from its own start-up, and prints, for each tag:
-*   rest_mv_P      ENV at rest (its mean over 5.85-5.95 us)
+*   rest_mv_P      ENV at rest (its mean over 15.85-15.95 us)
 *   step_mv_P      ENV at the mark's end less the rest: ENV's mean over the mark's last 100 ns
-*                  (7.233-7.333 us), which carries a carrier ripple of some +-30 mV, the row's point
+*                  (17.233-17.333 us), which carries a carrier ripple of some +-30 mV, the row's point
 *   amp_mv_P       RFIN's amplitude over the last 300 ns of the mark (half of peak to peak)
 *   rise50_ns_P, rise90_ns_P   from the carrier's start to 50 % and 90 % of SIG's step (SIG is
 *                  ENV less V_fix through R_s and the preamp's gate: ENV without the ripple)
@@ -30,7 +30,11 @@
 
 .param pin_dbm=-30
 .param ten=0.2u tenoff=1
-.param ton=6u tmark=1333n
+* ton: the mark starts 15.8 us after EN (was 6 us, 0.55 us after SETTLE's fall). SETTLE's fall moves
+* the drawn detector's ENV by a few mV, which its keeps undo over several microseconds; measured
+* from a rest taken in that drift, the -40 and -35 dBm falls at ss_hot and ff_hot never came within
+* 10 % of it (the CI run of dd380af). tb/model_tb.sv runs the model on the same timing.
+.param ton=16u tmark=1333n
 * tfall: the run ends 4 us after the mark (it ended at 12 us, 4.67 us after it); the fall is
 * measured inside this window. The slowest fall90 read 2.88 us (-20 dBm at ss_cold); at most
 * 0.52 us at tt, 0.62 us at ss_hot, 0.23 us at ff_hot.
@@ -77,14 +81,14 @@ foreach tag $powers
   end
   reset
   tran 1n $&tstop
-  meas tran rest avg v(env) from=5.85u to=5.95u
-  meas tran endv avg v(env) from=7.233u to=7.333u
-  meas tran sig0 avg v(sig) from=5.85u to=5.95u
-  meas tran sig1 avg v(sig) from=7.233u to=7.333u
-  meas tran thr0 avg v(thr) from=5.85u to=5.95u
-  meas tran thr1 avg v(thr) from=7.233u to=7.333u
-  meas tran rmax max v(rfin) from=7.033u to=7.333u
-  meas tran rmin min v(rfin) from=7.033u to=7.333u
+  meas tran rest avg v(env) from=15.85u to=15.95u
+  meas tran endv avg v(env) from=17.233u to=17.333u
+  meas tran sig0 avg v(sig) from=15.85u to=15.95u
+  meas tran sig1 avg v(sig) from=17.233u to=17.333u
+  meas tran thr0 avg v(thr) from=15.85u to=15.95u
+  meas tran thr1 avg v(thr) from=17.233u to=17.333u
+  meas tran rmax max v(rfin) from=17.033u to=17.333u
+  meas tran rmin min v(rfin) from=17.033u to=17.333u
   let step = endv - rest
   let sstep = sig1 - sig0
   let v50 = sig0 + 0.5*sstep
@@ -95,31 +99,31 @@ foreach tag $powers
   let tr90 = 0
   let tf50 = 0
   let tf10 = 0
-  meas tran tr50 when v(sig)=$&v50 rise=1 td=6u
-  meas tran tr90 when v(sig)=$&v90 rise=1 td=6u
-  meas tran tf50 when v(sig)=$&v50 fall=1 td=7.333u
-  meas tran tf10 when v(sig)=$&v10 fall=1 td=7.333u
+  meas tran tr50 when v(sig)=$&v50 rise=1 td=16u
+  meas tran tr90 when v(sig)=$&v90 rise=1 td=16u
+  meas tran tf50 when v(sig)=$&v50 fall=1 td=17.333u
+  meas tran tf10 when v(sig)=$&v10 fall=1 td=17.333u
   let step_mv = step*1000
   let rest_mv = rest*1000
   let amp_mv = (rmax - rmin)*500
-  let rise50_ns = (tr50 - 6u)*1e9
-  let rise90_ns = (tr90 - 6u)*1e9
-  let fall50_ns = (tf50 - 7.333u)*1e9
-  let fall90_ns = (tf10 - 7.333u)*1e9
+  let rise50_ns = (tr50 - 16u)*1e9
+  let rise90_ns = (tr90 - 16u)*1e9
+  let fall50_ns = (tf50 - 17.333u)*1e9
+  let fall90_ns = (tf10 - 17.333u)*1e9
   let thr_mv = (thr1 - thr0)*1000
   echo "rest_mv_$tag = $&rest_mv"
   echo "step_mv_$tag = $&step_mv"
   echo "amp_mv_$tag = $&amp_mv"
-  if tr50 > 6u
+  if tr50 > 16u
     echo "rise50_ns_$tag = $&rise50_ns"
   end
-  if tr90 > 6u
+  if tr90 > 16u
     echo "rise90_ns_$tag = $&rise90_ns"
   end
-  if tf50 > 7.333u
+  if tf50 > 17.333u
     echo "fall50_ns_$tag = $&fall50_ns"
   end
-  if tf10 > 7.333u
+  if tf10 > 17.333u
     echo "fall90_ns_$tag = $&fall90_ns"
   end
   echo "thr_mv_$tag = $&thr_mv"
