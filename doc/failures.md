@@ -614,3 +614,17 @@ Each entry: what failed, the cause, the fix. Newest last.
   not IB's it did not.
 - Fix: XCK 12u square (was 8u): V_C within 5 % 4.3 us after EN at ss_cold, ENV within 5 mV at
   5.25 us (startup bench, drawn cell); 10u left level 2 4 % low at SETTLE's fall.
+
+## Model characterisation: no -40 dBm fall at ss_hot and ff_hot (CI run of dd380af)
+- What: `model` stopped at ss_hot and ff_hot with no fall90_ns_m40 (and no fall90_ns_m35 at
+  ff_hot), so model_envelope_agreement and the three tester rows had no value there, and the
+  planted bias slip's frames run (tt) stopped the same way (no fall50_ns_m40), so the faults
+  check did not see missed_wakes fail.
+- Cause: the characterisation's mark started 6 us after EN, 0.55 us after SETTLE's fall, and its
+  rest was ENV's mean just before it. On the drawn detector SETTLE's fall moves ENV by a few mV,
+  which the keeps undo over several microseconds; against a -40 dBm step of 12 mV, 10 % of it is
+  1.2 mV, and ENV after the mark settled to a rest that far from the one measured.
+- Fix: the mark 15.8 us after EN in benches/model/detector_law.sp and the model's deck
+  (tb/model_tb.sv) alike. Single runs (`signoff sim signoff/nunok.toml model --corner C`): the model
+  within 3.0 / 0.4 / 1.7 / 6.6 % of the transistors' -30 dBm step at tt / ss_cold / ss_hot / ff_hot,
+  the tester's word and quiet counts 0 at every corner.
