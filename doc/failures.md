@@ -628,3 +628,12 @@ Each entry: what failed, the cause, the fix. Newest last.
   (tb/model_tb.sv) alike. Single runs (`signoff sim signoff/nunok.toml model --corner C`): the model
   within 3.0 / 0.4 / 1.7 / 6.6 % of the transistors' -30 dBm step at tt / ss_cold / ss_hot / ff_hot,
   the tester's word and quiet counts 0 at every corner.
+
+## Open: the frame's operating point converges only through ngspice's transient fallback
+- What: signoff noted in the CI run of dd380af that the frame bench's operating point (EN low at
+  t = 0) converged only by ngspice's transient fallback, so a node may float or be unsettled.
+- Cause, not yet traced: with EN low the drawn detector leaves its followers' drain line YD (XYE
+  off, the followers off) and the V_C nodes on their MIMs with leakage paths only. The startup
+  bench's operating point converges (gmin stepping) with the same cell, and every frame woke.
+- Fix: none yet; a weak pull-down on YD with EN low, or starting the benches from EN high, are the
+  next things to try.
