@@ -16,7 +16,9 @@ at tt and at least 80.5 mV at every corner; listening 0.86 uA, power-down 32.3 n
 stopped at ss_hot and ff_hot (its -40 dBm fall measured from a rest taken in the drift that SETTLE's
 fall leaves on ENV), so the model's rows had no value there and the planted bias slip went uncaught;
 the mark now starts 15.8 us after EN, and single runs on this tree meet the model's four rows at every
-corner (`doc/failures.md`); no whole CI has run since. Does not hold: the bias's start-up at ss_cold
+corner (`doc/failures.md`), and the refitted model's frames miss 9 of 10,000 own-address frames at tt
+(limit 9; 0 in the run of dd380af), all at the +5 % rate, the case of the logic bench's listed miss
+(`signoff sim signoff/nunok.toml frames --corner tt`); no whole CI has run since. Does not hold: the bias's start-up at ss_cold
 (5.37 us, limit 5), V_C settling within 3 us (4.3-9.9 us), quiet_edges (15 of 160 samples), RFIN
 within +-0.4 V at -10 dBm, one logic bench check, and CI's budget (`signoff/pending`). The datasheet
 (`doc/datasheet.md`) is from the earlier run of a213f02.

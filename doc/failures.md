@@ -628,6 +628,10 @@ Each entry: what failed, the cause, the fix. Newest last.
   (tb/model_tb.sv) alike. Single runs (`signoff sim signoff/nunok.toml model --corner C`): the model
   within 3.0 / 0.4 / 1.7 / 6.6 % of the transistors' -30 dBm step at tt / ss_cold / ss_hot / ff_hot,
   the tester's word and quiet counts 0 at every corner.
+- Cost: the law's fit at tt moved (k 3.65 -> 1.51, its fall time constant 326 -> 374 ns), and the
+  model's 10,000 own-address frames at tt miss 9 (limit 9; 0 before), every one at the +5 % rate,
+  where the 0-mark's stretched fall leaves the decoder at the tie that the logic bench's listed
+  miss shows. The planted bias slip's frames miss 10,000 of 10,000 (caught).
 
 ## Open: the frame's operating point converges only through ngspice's transient fallback
 - What: signoff noted in the CI run of dd380af that the frame bench's operating point (EN low at
