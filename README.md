@@ -159,53 +159,46 @@ sigma added in quadrature, an estimate from the kit's 4 nm sigma of dw, not a ru
 
 ## Recorded runs (make targets outside CI)
 
-Not rerun on the replica-biased detector: the tables below are the old 30-MOS detector's.
+Run once on the cells and benches of f791134 (the drawn 86-MOS replica-biased detector; the detector,
+threshold and preamp extracted from their layouts, the bias and comparator as schematics), while
+other runs shared the machine. Failures are listed, not dropped.
 
-These were run once on the cells and benches of 0f77623 (the bias bench's two crossings again after
-gear went into it), with the detector, threshold and preamp extracted from their
-layouts and the bias and comparator as schematics. Failures are listed, not dropped. They were not
-run again after the bias's K = 8 devices became unit fingers, the preamp's halves were redrawn and
-the block and restart benches changed (this README's CI run): the tables below are those cells' and
-benches', and the whole-circuit figures of the results table above supersede them where they differ
-(-10 dBm: now met at ff_hot and missed at ss_cold).
+`make -k -j4 restart-corners`: the restart bench (design review R7) at every corner: a -10 dBm mark,
+EN low for 10 us, an own -30 dBm frame 10 us after EN rises again.
 
-`make -k -j4 restart-corners`: the restart bench (design review R7) at every corner.
-
-| Corner | WAKE after EN's second rise | WAKE at | ENV at EN's rise | THR at EN's rise |
+| Corner | WAKE after EN's second rise | WAKE at | ENV when EN fell | ENV, THR at EN's rise |
 |---|---|---|---|---|
-| tt | 1 | 50.14 us | 3.6 mV | 2.3 mV |
-| ss_cold | 0 (missed) | - | 7.7 mV | 1.9 mV |
-| ss_hot | 1 | 50.14 us | 9.1 mV | 2.3 mV |
-| ff_hot | 1 | 50.01 us | 1.0 mV | 1.7 mV |
+| tt | 1 | 47.14 us | 298 mV | -0.03, -0.02 mV |
+| ss_cold | 1 | 47.26 us | 539 mV | -0.06, -0.05 mV |
+| ss_hot | 1 | 47.14 us | 485 mV | -0.05, -0.04 mV |
+| ff_hot | 1 | 47.01 us | 133 mV | -0.02, -0.01 mV |
 
-At ss_cold the restart comes from below as designed (ENV and THR clamped low), but the -30 dBm
-frame then misses for the reason every wake row misses there: the detector's four stacked
-junctions do not fit in 1.08 V at 0 C (`signoff/pending`, wake_own_m30dbm).
+(With the old 30-MOS detector the restart missed at ss_cold, where its four stacked junctions did
+not fit in 1.08 V at 0 C.)
 
-`make -k -j8 crossings`: each block bench at ss_cold and at the ff_hot corner (70 C) at 1.08 V.
+`make -k -j4 crossings`: each block bench at ss_cold and at the ff_hot corner (70 C) at 1.08 V.
 signoff's `--at` sets vdd, temp or a parameter, not the passives' corner apart from the
-transistors', so that crossing is not run. The detector, preamp and comparator benches feed their IB
-pins from 25 nA sinks (the plan's interface value, not the bias's figure at the corner); the
-threshold bench feeds it from nunok_bias, and the bias bench loads it as the blocks do.
+transistors', so that crossing is not run. The block benches are fed from nunok_bias and loaded by
+their next cells.
 
 | Block | Figure | ss_cold (1.08 V, 0 C) | ff, 70 C, 1.08 V | Plan's budget |
 |---|---|---|---|---|
-| detector (extracted) | -30 dBm step | 114 mV | 66.1 mV | - |
-| detector (extracted) | top source's Vds at rest | 0.6 mV (missed) | 638 mV | at least 100 mV |
-| detector (extracted) | ENV's error 5 us after EN | 0.10 mV | 0.07 mV | within 5 mV |
-| threshold (extracted) | V_fix, tau | 9.64 mV, 5.52 us | 9.77 mV, 2.87 us | - |
-| preamp (extracted) | gain, -3 dB | 17.9 dB, 1.97 MHz | 14.4 dB, 2.31 MHz | -3 dB at least 2 MHz (missed at ss_cold) |
-| comparator (preamp extracted) | delay at 3 mV, at 30 mV | 109 ns, 57.9 ns | 103 ns, 47.7 ns | 100 ns (missed) |
-| comparator | hysteresis (ramp), current | 0.17 mV, 177 nA | 0.41 mV, 201 nA | - |
-| bias | IB_* | 17.9-18.7 nA (missed) | 34.0-35.5 nA (missed) | 25 nA +-10 % |
-| bias | settling after EN, after a supply ramp | 3.02 us, 2.29 us | 1.37 us, 0.43 us | 2 us (missed at ss_cold; the row's 5 us is met) |
+| detector (extracted) | -30 dBm step (ENV's 100 ns mean) | 82.4 mV | 92.0 mV | at least 80 mV |
+| detector (extracted) | -10 dBm step against -30 dBm | 4.18x (missed) | 2.85x (missed) | at most 2.5x (the next issue's limiter) |
+| detector (extracted) | top source's Vds at rest | 542 mV | 661 mV | at least 100 mV |
+| detector (extracted) | ENV's error 5 us after EN | 12.1 mV (missed) | 0.95 mV | within 5 mV |
+| detector (extracted) | V_C within 5 %, from power-up / after EN low 10 us | 4.52 / 9.83 us (missed) | 7.45 / 7.50 us (missed) | 3 us |
+| threshold (extracted) | V_fix, tau | 8.72 mV, 5.83 us | 11.4 mV, 2.47 us | - |
+| preamp (extracted) | gain, -3 dB | 18.1 dB, 1.34 MHz (missed) | 15.8 dB, 2.80 MHz | -3 dB at least 2 MHz |
+| comparator (preamp extracted) | delay at 3 mV, at 30 mV | 165 ns (missed), 86.0 ns | 68.6 ns, 34.8 ns | 100 ns at 3 mV |
+| comparator | hysteresis, current | 0.25 mV, 123 nA | 0.38 mV, 301 nA | - |
+| bias | IB_* | 16.2-16.8 nA (missed) | 35.0-38.3 nA (missed) | 25 nA +-10 % |
+| bias | settling after EN, after a supply ramp | 5.25 us, 5.25 us (missed) | 5.25 us, 5.25 us (missed) | 2 us; the row's 5 us |
 
-No block stops working at these crossings; the misses are the plan's budgets above and the
-detector's headroom at ss_cold, which `signoff/pending` lists. The bias's spread is its design:
-I = n Vt ln K / R_b is PTAT and follows rhigh's process spread, so the sinks track temperature
-(the threshold's V_fix = I_s R_s stays within 9.6-10.2 mV because R_s is rhigh too). At ff, 70 C,
-1.08 V the first bias run read 9 us to settle: a ringing of the trapezoidal rule in the bench's
-ammeters, not the circuit (`doc/failures.md`); the figure above is from the bench run with gear.
+No block stops working at these crossings. The bias's spread is its design: I = n Vt ln K / R_b is
+PTAT and follows rhigh's process spread. Its settling now reads SETTLE's fall (5.25 us after EN):
+the charge that the drawn detector's switching lines put on the bias lines then (`doc/failures.md`,
+the detector drawn with the vc-settle cell), where the old detector's cell read 3.02 and 1.37 us.
 
 ## Files
 
