@@ -52,7 +52,8 @@ XCTOP VTOP VSSA cap_cmim w=23u l=23u
 * XCC1, XCC2: 16.4u x 8.2u (~0.2 pF, twice the first cut's 8.2u square): A1 and A2 carry ~50-60 fF of
 * junction, gate and wiring each, and the step goes about as the square of the carrier they pass; on the
 * drawn cell the -30 dBm step rose from 80.0 / 62.8 / 61.7 to 105.1 / 83.4 / 83.0 mV at tt / ss_cold /
-* ff_hot (extracted, merged; signoff/nunok_detector.toml's block bench, XCTUNE retuned below)
+* ff_hot (extracted, merged; signoff/nunok_detector.toml's block bench, XCTUNE retuned below); the
+* 86-MOS cell as drawn now reads 110.8 / 86.7 / 96.5 mV there (the CI run of dd380af)
 XCC1 RFIN A1 cap_cmim w=16.4u l=8.2u
 XD1 VTOP G1 A1 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XD2 A1 G2 V1 VSSA sg13_lv_nmos w=2u l=0.5u m=7 as=0.58p ad=0.58p ps=4.58u pd=4.58u
