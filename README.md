@@ -7,21 +7,17 @@ preamble 1010 and an 8-bit address at 500 kb/s; each bit is a mark of one or two
 period. The analog core is hand-written SPICE on the kit's sg13_lv devices, rhigh, rsil and
 cap_cmim; the logic is synthesisable SystemVerilog for sg13g2_stdcell.
 
-Status. The last whole CI run is that of dd380af (`.ci/run` on a clean clone, empty HOME, 8 cores:
-5497 s, 585 CPU-minutes; SIGNOFF PASS for the drawn detector, threshold and preamp); the results table
-below is that run's. On the drawn replica-biased detector (86 MOS) the own address at -30 dBm and at
--10 dBm and the all-ones address wake at every corner, ss_cold included; ENV's -30 dBm step is 115.0 mV
-at tt and at least 80.5 mV at every corner; listening 0.86 uA, power-down 32.3 nA at ff_hot; offset
-9.8 mV at 3 sigma; the logic's reset test and flow met. That run failed: the model's characterisation
-stopped at ss_hot and ff_hot (its -40 dBm fall measured from a rest taken in the drift that SETTLE's
-fall leaves on ENV), so the model's rows had no value there and the planted bias slip went uncaught;
-the mark now starts 15.8 us after EN, and single runs on this tree meet the model's four rows at every
-corner (`doc/failures.md`), and the refitted model's frames miss 9 of 10,000 own-address frames at tt
-(limit 9; 0 in the run of dd380af), all at the +5 % rate, the case of the logic bench's listed miss
-(`signoff sim signoff/nunok.toml frames --corner tt`); no whole CI has run since. Does not hold: the bias's start-up at ss_cold
-(5.37 us, limit 5), V_C settling within 3 us (4.3-9.9 us), quiet_edges (15 of 160 samples), RFIN
-within +-0.4 V at -10 dBm, one logic bench check, and CI's budget (`signoff/pending`). The datasheet
-(`doc/datasheet.md`) is from the earlier run of a213f02.
+Status. Holds on the drawn replica-biased detector (CI run of dd380af, clean clone, 8 cores: 5497 s,
+585 CPU-minutes): the own address at -30 and -10 dBm and the all-ones address wake at every corner,
+ss_cold included; ENV's -30 dBm step 115.0 mV at tt, at least 80.5 mV at every corner; listening 0.86
+uA, power-down 32.3 nA; offset 9.8 mV at 3 sigma; restart at every corner (recorded run); the drawn
+cells pass DRC, LVS and their rows. That run failed on the model's characterisation at ss_hot and
+ff_hot (no value for its rows, so the planted bias slip went uncaught); its mark now starts 15.8 us
+after EN, and single runs on this tree meet the model's rows at every corner, catch the slip, and
+miss 9 of 10,000 own frames at tt (limit 9, all at the +5 % rate); no whole CI has run since. Does
+not hold (`signoff/pending`): the bias's start-up at ss_cold (5.37 us, limit 5), V_C settling within
+3 us (4.3-9.9 us), quiet_edges (15 of 160 samples), RFIN within +-0.4 V at -10 dBm, one logic bench
+check, CI's budget. The datasheet (`doc/datasheet.md`) is from the earlier run of a213f02.
 
 ## Results
 
