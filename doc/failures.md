@@ -595,8 +595,8 @@ Each entry: what failed, the cause, the fix. Newest last.
   beside the replica nodes' lines and the SETTLE tie's gate stub beside R's. A replica pair (H on
   its MIM to R) has little capacitance to VSSA, so 1 fF of SETTLE moved it by ~10 mV; with the
   caps to SETTLE and SB taken out of the extracted netlist the kicks fell to ~1 mV.
-- Fix: the PMOS row's lines IB, SB and S with a VDDA shield line between each two (IB-SB 12.3 to
-  <0.7 fF); SETTLE's lines first over the NMOS rows, away from the nodes' lines; the SETTLE tie drawn
+- Fix: the PMOS row's lines IB, SB and S with a VDDA shield line between each two (IB-SB from 12.3 fF to below
+  0.9 fF, under the twelve largest of IB's couplings); SETTLE's lines first over the NMOS rows, away from the nodes' lines; the SETTLE tie drawn
   R -> D and the transmission gate's NMOS X -> S, so that their gate stubs run beside D and S. Bias
   settled at 1.72 us at tt, 1.69 at ff_hot, 1.75 at ss_hot (5.37 at ss_cold, as before). Still open:
   a kick of ~4 mV on ENV and 5-9 mV on the chain's nodes at SETTLE's fall, which the keeps take
