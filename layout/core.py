@@ -675,11 +675,12 @@ def chain(d, x_rep, y0, w, l, n_main, pads):
     return cols, strips, gates
 
 
-def seg_row(d, segments, y0, above, below, well, tap_below=True, taps_x=None):
+def seg_row(d, segments, y0, above, below, well, tap_below=True, taps_x=None, shield=None):
     """One row of devices in segments [(x0, units, shared, local)], each drawn by mos_row at the same Activ
     bottom, with the same tracks (above, below) and tap strips, which are drawn here once across the row.
-    A slot of several local nets (a tuple in above or below) holds one net a segment. Returns the segments'
-    devices, the upper tap's Activ y and the row's x extent."""
+    A slot of several local nets (a tuple in above or below) holds one net a segment. shield = NET: a
+    Metal2 line of NET (to its trunk) along the taps in each free slot (None) of above. Returns the
+    segments' devices, the upper tap's Activ y and the row's x extent."""
     act_top = um(y0 + max(mos_frame(d, u.model, u.w, u.l)[0] for _, units, _, _ in segments for u in units))
     tap_hi = um(act_top + 0.6 + TRACK * len(above) + 0.1)
     tap_lo = um(y0 - TAP_GAP - TAP_H - TRACK * len(below))
@@ -700,6 +701,12 @@ def seg_row(d, segments, y0, above, below, well, tap_below=True, taps_x=None):
     if tap_below:
         tap(d, kind, tx1, tx2, tap_lo, well)
     tap(d, kind, tx1, tx2, tap_hi, well)
+    if shield:
+        for k, slot in enumerate(above):
+            if slot is None:
+                y = um(act_top + 0.6 + TRACK * k)
+                d.hwire(M2, tx1 + 0.1, tx2, y)
+                d.line(shield, M2, y, tx1 + 0.3, tx2)
     return out, tap_hi, (x1, x2)
 
 
@@ -835,12 +842,11 @@ def detector():
         return Unit(name, model, w, l, bot, gate, top, tie)
 
     # row NKA: keeps (2 units, X -> K, gate X) and their switches (D -> K, gate EN), copy stacks' level
-    # diodes (4 units of 1u/1.5u, U -> P) in the H slices, the copy (D -> P) and the SETTLE tie (D -> R) in
-    # the G slices; D's and X's lines below, nearest the junctions. SETTLE's line first over the row, EN's
-    # between it and the nodes' lines: beside R's (as drawn first) its fall pulled the replica chain's
-    # R and H nodes, which sit on their MIMs with little capacitance to VSSA, by 18-20 mV
-    # The SETTLE tie is drawn R -> D: a unit's gate stub runs up beside its top strip's, and beside R
-    # (a replica node, on its MIM with little capacitance to VSSA) it carried SETTLE's fall into it
+    # diodes (4 units of 1u/1.5u, U -> P) in the H slices, the copy (D -> P) and the SETTLE tie (R -> D) in
+    # the G slices; D's, X's and R's lines below, nearest the junctions. SETTLE's line first over the row,
+    # EN's between it and the nodes' lines, and the tie drawn R -> D so that its gate stub runs up beside
+    # D's strip, not R's: beside R's line and strip (as drawn first) SETTLE's fall pulled the replica
+    # chain's R and H nodes, which sit on their MIMs with little capacitance to VSSA, by 18-20 mV
     above = ["SETTLE", "EN", slot("K"), slot("P"), slot("D")]
     below = [slot("D"), slot("X"), slot("R")]
     y0 = next_y0(y_band[BAND[-1]] + 0.6, below)
@@ -902,13 +908,7 @@ def detector():
         if "R" in s:
             units.append(U("XFU", "pmos", 0.3, 1.2, s["U"], "IB", "VDDA"))
         segs.append((s["x"], units, None, LOCAL))
-    _, tap_hi, _ = seg_row(d, segs, y0, above, below, "VDDA", taps_x=(x0 - 0.3, x_row + 0.3))
-    act_top = um(tap_hi - 0.7 - TRACK * len(above))
-    for k, slot_k in enumerate(above):
-        if slot_k is None:
-            y = um(act_top + 0.6 + TRACK * k)
-            d.hwire(M2, x0 - 0.2, x_row + 0.3, y)
-            d.line("VDDA", M2, y, x0, x_row + 0.3)
+    _, tap_hi, _ = seg_row(d, segs, y0, above, below, "VDDA", taps_x=(x0 - 0.3, x_row + 0.3), shield="VDDA")
     # the replica's nodes' band over it, under row P1
     for k, net in enumerate(BAND2):
         y_band[net] = um(tap_hi + TAP_H + 0.6 + TRACK * k)
