@@ -35,6 +35,8 @@ Vclk clk 0 pulse(0 {vddd} 10n 2n 2n 60.5n 125n)
 Vtest test 0 0
 
 Xafe rfin cmp en settle vdda vssa nunok_afe
+* CMP's load, a kit buffer (benches/include/logic.spice reads its output cmpb)
+XBcmp cmpb cmp vddd 0 sg13g2_buf_1
 
 .control
 save v(wake) v(xafe.env) v(xafe.thr) v(vddd)

@@ -12,6 +12,9 @@
 * settle_ramp_us, env_settle_us (A: ENV within 5 mV of C's ENV at its operating point), vc_settle_us
 * (A: every detector V_C, a junction's gate less its drain, within 5 % of C's), the final IB_* of A in
 * nA, each block's final current in nA, and the start-up current of B once settled.
+* The deck prints thr_env_mv: copy C's THR less its ENV (mean over 20-25 us), at rest with no input;
+* no DC may leave THR through R_f (the plan's threshold), or the quiet margin V_fix shrinks by R_f
+* times that current.
 * KLU, ngspice's other sparse solver: a quiet run took the same time points as with the default
 * solver, and a tt frame gave the same ENV step, marks and WAKE time (to 1e-6), in 10-20 % less CPU
 * time; no .noise runs here (KLU breaks it)
@@ -93,10 +96,15 @@ XBcmp_c cmpb_c cmp_c vddd 0 sg13g2_buf_1
 
 .control
 * the detector's V_C nodes: each junction's gate and its drain (main chain G1-G4 over VTOP, A1, V1,
-* A2; replica chain H2-H4 over R1-R3), copy A's then copy C's
+* A2; replica chain H2-H4 over R1-R3), copy A's then copy C's; copy C's THR for thr_env_mv
 save i(v.xa.vib_det) i(v.xa.vib_thr) i(v.xa.vib_pre) i(v.xa.vib_cmp) i(v.xb.vib_det) i(v.xb.vib_thr) i(v.xb.vib_pre) i(v.xb.vib_cmp) i(v.xa.vbias) i(v.xa.vdet) i(v.xa.vthr) i(v.xa.vpre) i(v.xa.vcmp) i(v.xb.vbias) v(xa.env) v(xc.env)
++ v(xc.thr)
 + v(xa.xdet.g1) v(xa.xdet.vtop) v(xa.xdet.g2) v(xa.xdet.a1) v(xa.xdet.g3) v(xa.xdet.v1) v(xa.xdet.g4) v(xa.xdet.a2) v(xa.xdet.h2) v(xa.xdet.r1) v(xa.xdet.h3) v(xa.xdet.r2) v(xa.xdet.h4) v(xa.xdet.r3) v(xc.xdet.g1) v(xc.xdet.vtop) v(xc.xdet.g2) v(xc.xdet.a1) v(xc.xdet.g3) v(xc.xdet.v1) v(xc.xdet.g4) v(xc.xdet.a2) v(xc.xdet.h2) v(xc.xdet.r1) v(xc.xdet.h3) v(xc.xdet.r2) v(xc.xdet.h4) v(xc.xdet.r3)
 tran 5n 25u
+let thr_env_c = v(xc.thr) - v(xc.env)
+meas tran thr_env_v avg thr_env_c from=20u to=25u
+let thr_env_mv = thr_env_v * 1000
+print thr_env_mv
 wrdata startup.txt i(v.xa.vib_det) i(v.xa.vib_thr) i(v.xa.vib_pre) i(v.xa.vib_cmp) i(v.xb.vib_det) i(v.xb.vib_thr) i(v.xb.vib_pre) i(v.xb.vib_cmp) i(v.xa.vbias) i(v.xa.vdet) i(v.xa.vthr) i(v.xa.vpre) i(v.xa.vcmp) i(v.xb.vbias) v(xa.env) v(xc.env)
 + v(xa.xdet.g1) v(xa.xdet.vtop) v(xa.xdet.g2) v(xa.xdet.a1) v(xa.xdet.g3) v(xa.xdet.v1) v(xa.xdet.g4) v(xa.xdet.a2) v(xa.xdet.h2) v(xa.xdet.r1) v(xa.xdet.h3) v(xa.xdet.r2) v(xa.xdet.h4) v(xa.xdet.r3) v(xc.xdet.g1) v(xc.xdet.vtop) v(xc.xdet.g2) v(xc.xdet.a1) v(xc.xdet.g3) v(xc.xdet.v1) v(xc.xdet.g4) v(xc.xdet.a2) v(xc.xdet.h2) v(xc.xdet.r1) v(xc.xdet.h3) v(xc.xdet.r2) v(xc.xdet.h4) v(xc.xdet.r3)
 .endc
