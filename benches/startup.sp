@@ -26,6 +26,11 @@
 * stays put (a bias line at ff_hot, 1.08 V read 28-40 nA about its true 34 nA with every node at
 * its operating point, and the 5 % settling read 9 us). No carrier runs here for gear to damp.
 .option method=gear
+* Copy C's operating point is the reference, so it must be found, not left to ngspice's transient
+* fallback: with the default 100 Newton iterations for the operating point, gmin and source stepping
+* failed at ss_cold and the fallback left copy C off its rest (ENV 130 mV against 206 mV, the V_C 15-52
+* mV against 173-218 mV); with 500 the direct solve converges there.
+.option itl1=500
 
 .subckt nunok_afe_probed RFIN CMP EN SETTLE VDDA VSSA
 Vbias  VDDA vd_bias 0

@@ -6,7 +6,7 @@
 * is estimated near 1 MOhm, so this is ~5x: open, design review R1) and cap_cmim C_f
 * to VSSA; tau ~3.6 us at tt. SETTLE (high the first 5 us)
 * shorts R_f with a minimum NMOS so THR tracks ENV; its channel charge (~0.1 fC) on
-* C_f + gate is ~0.1 mV. EN low clamps THR to VSSA (review R7); SIG follows the clamped ENV.
+* C_f + gate is ~0.1 mV. EN low clamps THR and ENV to VSSA (review R7); SIG follows the clamped ENV.
 * VDDA feeds only the EN inverter (no static current). Every MOS: as=ad=W*0.29u,
 * ps=pd=2*(W+0.29u) (0.15u wide switch: as=ad=0.0435p, ps=pd=0.88u).
 .subckt nunok_threshold ENV SIG THR IB SETTLE EN VDDA VSSA
@@ -28,11 +28,16 @@ XMSW ENV SETTLE THR VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p
 * EN inverter: ENB = not EN; L=2u on both: each leaks in one state (PMOS 3.7 nA at ff_hot with L=0.5u)
 XMIP ENB EN VDDA VDDA sg13_lv_pmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMIN ENB EN VSSA VSSA sg13_lv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* EN-low clamp on THR (with EN low the logic also holds SETTLE high, so THR follows ENV, which
-* the detector clamps; SIG follows ENV through R_s). With EN high (Vgs = 0) it must not leak: any
-* DC out of THR flows through R_f. A stack of two small NMOS: with EN low their gates sit at VDDA,
-* and a thin-oxide NMOS gate in inversion leaks ~4 nA/um2 at ff_hot (the first cut's 0.15/4 pair
-* and 0.3/4 SIG clamp, 2.4 um2, drew ~10 nA in power-down), so each is 0.15/0.5 (0.075 um2).
-XMCT THR ENB CT   VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMCU CT  ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* EN-low clamp: XMCT from THR to ENV and XMCU from ENV to VSSA, both on ENB. With EN low they hold
+* THR and ENV at VSSA (the detector clamps ENV too), so both are at rest when EN rises (review R7);
+* the logic's SETTLE, high with EN low, also joins THR to ENV through XMSW. While listening their
+* gates are at VSSA: XMCT has both ends at ENV's rest (Vds ~ 0, Vgs = -ENV), so no DC leaves THR
+* through R_f; XMCU's leak (~2 nA at ff_hot, ENV's rest 0.7 mV lower) comes from ENV, which THR and
+* SIG both follow. A clamp from THR to VSSA would hold ENV's rest across an off device (two stacked
+* 0.15/0.5 NMOS leak ~0.75 nA at ff_hot, 3.8 mV on R_f); a stack from THR to ENV leaves its middle
+* node on leakage alone (ngspice found no listening operating point at ss_cold with one).
+* 0.15/0.5 each (0.075 um2): with EN low the gates are at VDDA, and a thin-oxide NMOS gate in
+* inversion leaks ~4 nA/um2 at ff_hot.
+XMCT THR ENB ENV  VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMCU ENV ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends nunok_threshold

@@ -512,21 +512,21 @@ def threshold():
     P_RES = 1.5                  # segment pitch (SalBlock space 0.42 between segments)
     W_SW, L_SW = 0.15, 0.13      # XMSW: the SETTLE switch, minimum NMOS
     W_INV, L_INV = 0.3, 2.0      # XMIP, XMIN: the EN inverter
-    W_CL, L_CL = 0.15, 0.5       # XMCT, XMCU: the EN-low clamp stack on THR
-    ABOVE = ["ENB", "CT", "ENV", "EN", "SETTLE"]   # Metal2 tracks over the MOS rows
+    W_CL, L_CL = 0.15, 0.5       # XMCT, XMCU: the EN-low clamp, THR to ENV and ENV to VSSA
+    ABOVE = ["ENB", "ENV", "EN", "SETTLE"]   # Metal2 tracks over the MOS rows
     # SETTLE reaches XMSW's gate by Metal3 right of it, clear of its ENV and THR stubs: a Metal1 stub
     # beside XMSW's ENV stub (1 fF) dipped ENV by 8 mV when SETTLE fell, and a Metal2 line level with
     # its gate coupled 0.6 fF into THR; either left THR about 1 mV off ENV's rest 100 ns later
     # (0.0 to -0.5 mV on the schematic)
 
-    # EN inverter's PMOS in its own n-well, then the NMOS: inverter, clamp stack, SETTLE switch
+    # EN inverter's PMOS in its own n-well, then the NMOS: inverter, EN-low clamp pair, SETTLE switch
     y0 = 0.0
     pmos_units = [Unit("XMIP", "pmos", W_INV, L_INV, "VDDA", "EN", "ENB")]
     _, p_end, _, act_top = mos_row(d, pmos_units, 0.0, y0, "VDDA", {}, ABOVE, [None], tap_above=False)
     nwell(d, -0.7, y0 - TAP_GAP - TAP_H - TRACK - 0.4, p_end + 0.7, act_top + 0.4)
     nmos_units = [Unit("XMIN", "nmos", W_INV, L_INV, "VSSA", "EN", "ENB"),
-                  Unit("XMCU", "nmos", W_CL, L_CL, "VSSA", "ENB", "CT"),
-                  Unit("XMCT", "nmos", W_CL, L_CL, "THR", "ENB", "CT"),
+                  Unit("XMCU", "nmos", W_CL, L_CL, "VSSA", "ENB", "ENV"),
+                  Unit("XMCT", "nmos", W_CL, L_CL, "THR", "ENB", "ENV"),
                   Unit("XMSW", "nmos", W_SW, L_SW, "THR", "SETTLE", "ENV", gate_m3=True)]
     # the substrate tap's line runs on Metal2, over the PMOS's n-well tap line (Metal1) at its height
     _, n_end, tap_hi, _ = mos_row(d, nmos_units, p_end + 2.0, y0, "VSSA", {}, ABOVE, ["THR"],
@@ -589,7 +589,7 @@ def threshold():
     # a substrate tap along the resistors' top (the MOS rows' taps are below them)
     tap(d, "p", 0.0, f_heads[-1][0].right + 0.5, um(y_r + L_RF + 1.2), "VSSA")
 
-    d.trunks(["VDDA", "EN", "SETTLE", "ENB", "CT", "IB", "SIG", "ENV", None, "THR", "VSSA"], -0.6,
+    d.trunks(["VDDA", "EN", "SETTLE", "ENB", "IB", "SIG", "ENV", None, "THR", "VSSA"], -0.6,
              ports=["ENV", "SIG", "THR", "IB", "SETTLE", "EN", "VDDA", "VSSA"])
     d.write(os.path.join("build", "gds", "nunok_threshold.gds"))
     return d
