@@ -157,6 +157,12 @@ none, the row or run that covers it, and its status in the run named under the t
        the dynamic range and margins).
      - row wake_all_ones_m30dbm (every corner, nominal dice); a model row (not built)
      - open: wake_all_ones_m30dbm met at tt, ss_hot and ff_hot (step 95.4 mV at ss_hot, 74.3 mV at ff_hot, under the 80 mV floor), missed at ss_cold
+   * - THR leak
+     - EN-low clamp to VSSA leaked through R_f at 70 C: high-offset dice held CMP high.
+     - high
+     - Clamp from THR to ENV.
+     - rows thr_env_rest, wake_own_m30dbm_mismatch
+     - met: THR within 0.03 mV of ENV; six ff_hot dice wake (5c7f693)
 
 Statuses are from the CI run of 0c62fa8 (`.ci/run` on a clean clone): the frame, quiet, offset,
 startup, restart and model rows with the detector, threshold and preamp extracted (fingers merged)

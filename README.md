@@ -16,8 +16,17 @@ ff_hot (no value for its rows, so the planted bias slip went uncaught); its mark
 after EN, and single runs on this tree meet the model's rows at every corner, catch the slip, and
 miss 9 of 10,000 own frames at tt (limit 9, all at the +5 % rate); no whole CI has run since. Does
 not hold (`signoff/pending`): the bias's start-up at ss_cold (5.37 us, limit 5), V_C settling within
-3 us (4.3-9.9 us), quiet_edges (15 of 160 samples), RFIN within +-0.4 V at -10 dBm, one logic bench
+3 us (4.3-9.9 us), quiet_edges (13 of 160 samples on 5c7f693), RFIN within +-0.4 V at -10 dBm, one logic bench
 check, CI's budget. The datasheet (`doc/datasheet.md`) is from the earlier run of a213f02.
+Since the run of dd380af the threshold's EN-low clamp joins THR to ENV and ENV to VSSA, where a
+stack from THR to VSSA leaked through R_f at 70 C (`doc/failures.md`). Single `signoff sim
+signoff/nunok.toml` runs on 5c7f693 (the drawn cells extracted; the frame, restart, model, frames,
+quiet, startup, supply and offset benches, not a whole CI run): THR within 0.03 mV of ENV at rest
+at every corner (row thr_env_rest; 3.77 mV below at ff_hot before), the own -30 dBm frame wakes on
+six ff_hot mismatch samples (row wake_own_m30dbm_mismatch; sample 6, a die whose CMP sat high at
+rest, did not before), every frame row of the table below met as there, offset 9.78 mV at 3 sigma,
+quiet_edges 13 of 160 (ff_hot 1 of 40), restart at every corner. The table below is from dd380af's
+run and has neither new row.
 
 ## Results
 
@@ -100,10 +109,10 @@ copies of one 16 us frame run at once took 1.25x the CPU time of one alone (`doc
 
 | Bench | Deck | Runs in CI | One run (wall) | All its runs |
 |---|---|---|---|---|
-| frame | `benches/frame.sp`: a frame into nunok_afe, logic in Icarus, to WAKE or 40 us | 14 (rows at every corner and at tt) | 605-867 s | 182 min |
+| frame | `benches/frame.sp`: a frame into nunok_afe, logic in Icarus, to WAKE or 40 us | 20 (rows at every corner and at tt; six ff_hot mismatch samples, not in that run) | 605-867 s | 182 min |
 | restart | `benches/restart.sp`: a -10 dBm mark, EN low 10 us, own frame 10 us after EN, to WAKE | 1 (tt) | 735 s | 12 min |
 | quiet | `benches/quiet.sp`: nunok_afe from a supply ramp, no input, 18 us after SETTLE falls | 160 (40 samples x 4 corners) | 10-17 s | 32 min |
-| offset | `benches/offset.sp`: preamp and comparator fed by nunok_bias, ENV's rest from a detector | 160 | 2-5 s | 7.5 min |
+| offset | `benches/offset.sp`: preamp and comparator fed by nunok_bias, ENV's rest from a detector, started by EN's rise (that run started it from the operating point) | 160 | 2-5 s | 7.5 min |
 | startup | `benches/startup.sp`: EN edge and supply ramp, probed bias lines (gear) | 4 | 24-27 s | 1.7 min |
 | supply | `benches/supply.sp`: listening and power-down current | 2 | 9 s | under 1 min |
 | model | `scripts/model_char.py model`: the detector at six powers (a start-up and a mark each), the comparator bench, `.noise`; the model in Icarus | 4 | 251-260 s | 17 min |
@@ -164,10 +173,13 @@ EN low for 10 us, an own -30 dBm frame 10 us after EN rises again.
 
 | Corner | WAKE after EN's second rise | WAKE at | ENV when EN fell | ENV, THR at EN's rise |
 |---|---|---|---|---|
-| tt | 1 | 47.14 us | 298 mV | -0.03, -0.02 mV |
-| ss_cold | 1 | 47.26 us | 539 mV | -0.06, -0.05 mV |
-| ss_hot | 1 | 47.14 us | 485 mV | -0.05, -0.04 mV |
-| ff_hot | 1 | 47.01 us | 133 mV | -0.02, -0.01 mV |
+| tt | 1 | 47.14 us | 298 mV | -0.02, -0.02 mV |
+| ss_cold | 1 | 47.26 us | 539 mV | -0.05, -0.05 mV |
+| ss_hot | 1 | 47.14 us | 485 mV | -0.04, -0.04 mV |
+| ff_hot | 1 | 47.01 us | 134 mV | -0.01, -0.01 mV |
+
+These four rows are from `signoff sim signoff/nunok.toml restart` on 5c7f693 (the threshold's clamp
+from THR to ENV), not from the run named above.
 
 (With the old 30-MOS detector the restart missed at ss_cold, where its four stacked junctions did
 not fit in 1.08 V at 0 C.)
@@ -184,7 +196,7 @@ their next cells.
 | detector (extracted) | top source's Vds at rest | 542 mV | 661 mV | at least 100 mV |
 | detector (extracted) | ENV's error 5 us after EN | 12.1 mV (missed) | 0.95 mV | within 5 mV |
 | detector (extracted) | V_C within 5 %, from power-up / after EN low 10 us | 4.52 / 9.83 us (missed) | 7.45 / 7.50 us (missed) | 3 us |
-| threshold (extracted) | V_fix, tau | 8.72 mV, 5.83 us | 11.4 mV, 2.47 us | - |
+| threshold (extracted, rerun on 5c7f693) | V_fix, tau | 8.72 mV, 5.83 us | 11.4 mV, 2.44 us | - |
 | preamp (extracted) | gain, -3 dB | 18.1 dB, 1.34 MHz (missed) | 15.8 dB, 2.80 MHz | -3 dB at least 2 MHz |
 | comparator (preamp extracted) | delay at 3 mV, at 30 mV | 165 ns (missed), 86.0 ns | 68.6 ns, 34.8 ns | 100 ns at 3 mV |
 | comparator | hysteresis, current | 0.25 mV, 123 nA | 0.38 mV, 301 nA | - |

@@ -641,3 +641,36 @@ Each entry: what failed, the cause, the fix. Newest last.
   bench's operating point converges (gmin stepping) with the same cell, and every frame woke.
 - Fix: none yet; a weak pull-down on YD with EN low, or starting the benches from EN high, are the
   next things to try.
+
+## Threshold: the EN-low clamp leaked through R_f at 70 C, and a mismatched die held CMP high
+- What: with no input THR sat 3.77 mV below ENV at ff_hot (the startup bench's listening copy;
+  -0.06 mV at tt), which took that much of V_fix's margin against the preamp-comparator offset. At
+  ff_hot quiet's mismatch sample 6 held CMP high from 1.7 us after SETTLE fell to the end, and the
+  own -30 dBm frame on that die (frame sample 6: the frame and quiet decks draw the kit's mismatch in
+  one order since 381f667) raised no WAKE; samples 1-5 woke (`signoff sim` on 381f667, rows
+  thr_env_rest and wake_own_m30dbm_mismatch).
+- Cause: the clamp was two stacked 0.15/0.5 NMOS from THR to VSSA, gates at VSSA while listening.
+  ENV's rest stood across the off stack, which leaked ~0.75 nA at ff_hot (1.0 nA with 90 mV across
+  it in an operating point of the stack alone, ff, 70 C), all of it through R_f (5 MOhm).
+- Attempt 1, not kept: the stack's foot moved from VSSA to ENV. Its middle node then sat between two
+  off devices, and ngspice found no listening operating point at ss_cold for the startup bench (gmin
+  and source stepping failed; the transient fallback left ENV at 131 against 206 mV, thr_env -9.3 mV),
+  nor for offset sample 10 there (the run stopped, 'timestep too small').
+- Attempt 2, not kept: one NMOS from THR to ENV. It converged and held every frame, but one device
+  fewer moved the kit's mismatch draws of the preamp and comparator, so each sample became another
+  die: offset_3sigma read -10.28 mV at ff_hot (limit 10) on those 40 dice against -9.78 mV on the
+  former ones, and ss_cold sample 27 found no operating point in the offset bench (OUT high through
+  the up ramp). The offset is the preamp's and comparator's, which the change does not touch; the
+  row sits within sampling noise of its limit (the plan's 4.5 mV design is the next issue's).
+- Fix: XMCT from THR to ENV and XMCU from ENV to VSSA, both 0.15/0.5 on ENB: with EN low they hold
+  THR and ENV at VSSA; listening, XMCT has ENV's rest at both ends, and XMCU's leak (~2 nA at ff_hot)
+  comes from ENV, which THR and SIG follow. The two devices are the former ones, so every die is the
+  one it was. Drawn: DRC and LVS pass, the cell 5107.6 um2 (5152.4). The offset bench now starts
+  with EN low and EN's rise (its figures within 0.13 mV of the operating-point start where that was
+  found), and the startup bench allows 500 Newton iterations for copy C's operating point, which
+  with this cell at ss_cold needed more than the default 100.
+- Results (`signoff sim signoff/nunok.toml` on 5c7f693, the drawn cells extracted): THR - ENV at
+  rest +0.004 to +0.022 mV over the corners; the own -30 dBm frame wakes on ff_hot samples 1-6,
+  sample 6 with its ENV step of before (86.6 mV); quiet's ff_hot sample 6 is quiet, and at ff_hot
+  only sample 34 still fails (13 of 160 in all, ss_cold 10); every frame row, the restart at every
+  corner, offset_3sigma (-9.78 mV), the currents and the model's rows as before.
