@@ -19,6 +19,7 @@
 .param pin_dbm=-30 addr=165
 .param emf={sqrt(8*50*1e-3*pow(10,pin_dbm/10))}
 .param t0=12u
+.param clk_delay=10n
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -28,10 +29,11 @@ Vss  vssa 0 0
 Bemf emf 0 v = {emf} * frm(time, {t0}, {addr})
 Xboard emf rfin vdda vssa nunok_board
 
-* EN from the host through 1 kohm with a 5 ns edge; an 8 MHz clock with 2 ns edges
+* EN from the host through 1 kohm with a 5 ns edge; an 8 MHz clock with 2 ns edges, its first edge
+* at clk_delay (the chip's clock has no fixed phase to the transmitter)
 Ven enp 0 pwl(0 0 2u 0 2.005u {vddd})
 Ren enp en 1k
-Vclk clk 0 pulse(0 {vddd} 10n 2n 2n 60.5n 125n)
+Vclk clk 0 pulse(0 {vddd} {clk_delay} 2n 2n 60.5n 125n)
 Vtest test 0 0
 
 Xafe rfin cmp en settle vdda vssa nunok_afe
