@@ -14,7 +14,7 @@
 * two ln shifts cancel) against a sink; neither puts current into the chains. The copy stacks run
 * all the time, so SETTLE's fall moves no chain current: their current into A1, V1 and A2 and the
 * keeps' into R1, R2 and R3 load the two chains near their 7:1 ratio.
-* Strong signals: a clamp from ENV into VREF (XMCL) compresses the -10 dBm envelope (review R3).
+* Strong signals: a clamp from ENV to VSSA (XMCL, XMCM) compresses the -10 dBm envelope (review R3).
 * EN = 0: IB gate to VDDA (every PMOS off), ENV clamped to VSSA, VTOP and G1 left to float, the
 * keep replicas switched out so that the MIMs keep V_C through short power-downs, the followers'
 * drains cut from VDDA (XYE), since SETTLE stays high while EN is low.
@@ -44,8 +44,11 @@ XMPOFF IB EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u 
 * top source: 7 x 25 nA = 175 nA; G1's replica adds its 25 nA into VTOP, so VTOP takes 200 nA
 XMPT VTOP IB VDDA VDDA sg13_lv_pmos w=1u l=2u m=7 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * VTOP holds the chain's top while ENV moves; the ~20 fC the coupling caps draw at a mark's
-* start sags it ~20 mV
-XCTOP VTOP VSSA cap_cmim w=23u l=23u
+* start sags it ~20 mV. 28u square (~1.2 pF; the first cut's 23u): the clamp (XMCL) costs the -30 dBm
+* step ~1.4 mV at ss_hot, where the step sits at its 80 mV floor, and 28u gives it back (79.3 at 23u,
+* 80.6 at 28u, 81.5 at 32.5u: the frame bench, extracted cells). A larger XCTOP slows the chain's
+* start at ss_cold: every V_C within 5 % 4.2, 8.5 and 13.7 us after EN (the startup bench)
+XCTOP VTOP VSSA cap_cmim w=28u l=28u
 
 * main chain: 7 x the replica chain's 2u/0.5u unit (same geometry, so the same drop at the
 * same density); gates held V_C above the drains
@@ -202,11 +205,17 @@ XMPJ BG IB BGA VDDA sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMNB BG VREF VSSA VSSA sg13_lv_nmos w=2u l=2u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * EN = 0 holds BG at VSSA, so the booster is off in power-down
 XMBC BG ENB VSSA VSSA sg13_lv_nmos w=0.15u l=2u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-* ENV clamp (review R3): two diodes in series from ENV into the VREF diode; off at rest (ENV = VREF).
-* One diode (the first cut) took the ff_hot -30 dBm step from 96 to 66 mV; two need about twice
-* the lift before they conduct
-XMCL ENV ENV CL VSSA sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMCM CL CL VREF VSSA sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* ENV clamp (review R3): a diode from ENV to VSSA, W/L 1/50 of the VREF diode's, drawn as two
+* 0.15u/3.75u NMOS in series with their gates on ENV (one 0.15u/7.5u device). At rest ENV = VREF, so
+* it carries 1/50 of the replica's current (~0.5 nA); a lift dV of ENV multiplies that by
+* exp(dV / n U_t), whichever the corner, because VREF carries the threshold. A -30 dBm mark
+* (80-115 mV) draws a few nA of the 150 nA sink; a -10 dBm mark, where the top source can't follow
+* and VTOP collapses, is held lower and falls sooner: at ss_cold the first 1-mark's CMP fell 110 ns
+* earlier and the space after it grew from 109 to 259 ns (the frame bench, extracted cells). 1/25
+* gained 23 ns more there for 4 mV of the tt step; 1/100 two thirds of the gain. The first cut's two diodes
+* from ENV into VREF conducted by the corner's threshold: strong at ff_hot, off at ss_cold
+XMCL ENV ENV CL VSSA sg13_lv_nmos w=0.15u l=3.75u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMCM CL ENV VSSA VSSA sg13_lv_nmos w=0.15u l=3.75u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * EN = 0 clamps ENV to VSSA
 XMCE ENV ENB VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 

@@ -949,7 +949,7 @@ def detector():
     # row NV: the VREF diode, ENV sink (6) and booster comparator (2) under one VREF band with a dummy at each
     # end, then the clamps, the EN and SETTLE inverters' NMOS, the sink line's reset and XMBC
     above = ["ENV", "BG", "CL", "ENB", "EN", "SETTLE", "SB", "NS"]
-    below = ["CL", "VREF"]
+    below = ["CL"]
     y0 = next_y0(tap_hi, below)
     sink = {"R": U("XMR", "nmos", 2.0, 2.0, "VSSA", "VREF", "VREF"),
             "S": U("XMS", "nmos", 2.0, 2.0, "VSSA", "VREF", "ENV"),
@@ -957,8 +957,8 @@ def detector():
             "D": U("dummy", "nmos", 2.0, 2.0, "VSSA", "VSSA", "VSSA", tie="both")}
     band = [sink[ch] for ch in "DBSSSRSSSBD"]
     logic = [U("XMBC", "nmos", 0.15, 2.0, "VSSA", "ENB", "BG"),
-             U("XMCL", "nmos", 0.5, 1.0, "CL", "ENV", "ENV", tie="top"),
-             U("XMCM", "nmos", 0.5, 1.0, "VREF", "CL", "CL", tie="top"),
+             U("XMCL", "nmos", 0.15, 3.75, "CL", "ENV", "ENV", tie="top"),
+             U("XMCM", "nmos", 0.15, 3.75, "VSSA", "ENV", "CL"),
              U("XMCE", "nmos", 0.5, 0.5, "VSSA", "ENB", "ENV"),
              U("XMIN", "nmos", 0.5, 0.13, "VSSA", "EN", "ENB"),
              U("XSIN", "nmos", 0.15, 0.5, "VSSA", "SETTLE", "SB"),
@@ -1073,7 +1073,7 @@ def detector():
     y_b = um(y_isl + 0.82 + 1.64 - 0.31 + 0.1)
     row_b = mim_row([(18.64, "H2", "R1"), (18.26, "G3", "V1"), (18.64, "H3", "R2"), (6.0, "V1", "VSSA")], y_b)
     y_c = um(max(c.metal5.top for c in row_b) + 0.22 + 0.62 + 0.82 + 1.64 - 0.31 + 0.1)
-    mim_row([(18.64, "H4", "R3"), (14.1, "G1", "VTOP"), (23.0, "VTOP", "VSSA"), (12.0, "IB", "ENB")], y_c)
+    mim_row([(18.64, "H4", "R3"), (14.1, "G1", "VTOP"), (28.0, "VTOP", "VSSA"), (12.0, "IB", "ENB")], y_c)
 
     # the risers
     for key, (lo, hi) in spans.items():

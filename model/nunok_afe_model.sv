@@ -7,7 +7,8 @@
 // `name value` lines into the run folder; +model_params=FILE reads them). Without that file the
 // defaults below stand: the typical corner, from a characterisation run of the extracted
 // detector, threshold and preamp with the bias and comparator as schematics (the tt run of the
-// `model` bench, 2026-12-23; the run folder's model_params.txt lists the same names).
+// `model` bench on the detector with its ENV clamp to VSSA, 2026-12-25, rounded to four digits;
+// the run folder's model_params.txt lists the same names).
 //
 // Ports: EN high listens (low: bias off, ENV and THR clamped to 0, CMP low); SETTLE from the
 // logic shorts R_f; RF_ON is the carrier (an OOK mark); PIN_DBM the available power of the 50 ohm
@@ -24,49 +25,49 @@ module nunok_afe_model (
   // parameters (typical corner)
   // Input network: RFIN's amplitude A = G * EMF, compressed by the limiter above A_LIM:
   //   A = G E / (1 + (G E / A_LIM)^N_LIM)^(1 / N_LIM),  E = sqrt(8 * 50 ohm * P) (peak EMF).
-  real g_in      = 6.761;    // V/V, loaded Q of the matched input at -40 and -35 dBm
-  real a_lim_mv  = 465.6;   // mV, the limiter's knee
-  real n_lim     = 2.952;     // sharpness of the limiter's knee
+  real g_in      = 6.377;    // V/V, loaded Q of the matched input at -40 and -35 dBm
+  real a_lim_mv  = 466.4;   // mV, the limiter's knee
+  real n_lim     = 3.12;     // sharpness of the limiter's knee
   // Detector: ENV's step over its rest at the end of a mark, the rectifier's junction law with
   // the ENV clamp's soft limit:
   //   S_lin = K_LAW * VT_LAW * ln I0(A / VT_LAW),  S = S_lin / (1 + (S_lin / S_MAX)^M_CLAMP)^(1 / M_CLAMP)
-  real k_law     = 1.706;
-  real vt_law_mv = 45.6;   // mV, the junctions' n Vt as loaded by the sink
-  real s_max_mv  = 216.5;   // mV, the clamp's limit
-  real m_clamp   = 3.257;
-  real rest_mv   = 175.4;   // mV, ENV at rest
+  real k_law     = 1.357;
+  real vt_law_mv = 36.92;   // mV, the junctions' n Vt as loaded by the sink
+  real s_max_mv  = 441.5;   // mV, the clamp's limit
+  real m_clamp   = 2.53;
+  real rest_mv   = 150.1;   // mV, ENV at rest
   // ENV's rise: first order after a delay, faster as the amplitude grows (the rectifier's charging
   // current grows exponentially with A):  tau_rise = RISE_TAU0 exp(-A / RISE_A).
   // ENV's fall: a slew of the sink current into ENV's capacitance, then an exponential tail to rest.
-  real rise_td_ns  = 13.57;
-  real rise_tau0_ns = 301.9;
-  real rise_a_mv   = 116.6;
-  real fall_sr_mv_per_ns = 2.16;   // slew limit of the fall
-  real fall_tau_ns = 177.3;
+  real rise_td_ns  = 7.816;
+  real rise_tau0_ns = 368.6;
+  real rise_a_mv   = 147.4;
+  real fall_sr_mv_per_ns = 0.9352;   // slew limit of the fall
+  real fall_tau_ns = 333.1;
   // Bias and start-up: ENV (and V_fix with the bias) rise after EN with a delay and a time constant.
-  real on_td_ns  = 518.6;
-  real on_tau_ns = 35.85;
+  real on_td_ns  = 42.5;
+  real on_tau_ns = 8.071;
   // Threshold network: SIG = ENV - V_FIX; THR = ENV low-passed by R_f C_f (TAU_F), tracking ENV
   // through the SETTLE switch (TAU_SETTLE) while SETTLE is high. TAU_F is the time constant that
   // gives THR's rise over a 1333 ns mark on the transistors (R_f's capacitance along its length
   // makes THR's early response faster than R_f C_f alone, which the threshold bench reads).
-  real vfix_mv   = 9.965;
-  real tau_f_us  = 2.813;
+  real vfix_mv   = 9.769;
+  real tau_f_us  = 3.508;
   real tau_settle_ns = 50;
   // Preamp and comparator, referred to the preamp's input (SIG - THR): trip points with the
   // systematic offset and the hysteresis, and a delay against overdrive V_od past the trip:
   //   t_d = T0 + Q / V_od  (rise and fall each), reached by integrating V_od over time.
-  real trip_up_mv = -0.2434;
-  real trip_dn_mv = -0.5364;
-  real t0_rise_ns = 46.46;
-  real q_rise_mvns = 175.8;
-  real t0_fall_ns = 46.65;
-  real q_fall_mvns = 167.5;
+  real trip_up_mv = -0.2432;
+  real trip_dn_mv = -0.5378;
+  real t0_rise_ns = 46.13;
+  real q_rise_mvns = 184;
+  real t0_fall_ns = 47.2;
+  real q_fall_mvns = 170.9;
   real vos_mv = 0;        // an extra input offset (a mismatch draw), 0 by default
   // Noise at the preamp's input over its band, from .noise (an estimate: ngspice's devices are
   // silent in transient): Gaussian samples, low-passed at NOISE_FC to the .noise rms.
-  real noise_uv = 288.2;
-  real noise_fc_mhz = 0.271;
+  real noise_uv = 275.7;
+  real noise_fc_mhz = 0.3054;
   integer noise_on = 1;
   longint unsigned rng = 64'd1;
 

@@ -18,9 +18,11 @@
 //   the midpoint of the latest 0-mark and the latest 1-mark (a mark at the midpoint is a 1), so it follows the marks' widths as
 //   they drift while the adaptive threshold THR settles, also through a run of 1s (an all-ones
 //   address has no 1-then-0 pair after the preamble).
-// - Marks of 2 to 15 cycles are valid; shorter ones are glitches and are ignored; a longer
+// - Marks of 2 to 16 cycles are valid; shorter ones are glitches and are ignored; a longer
 //   one, a rising-edge period outside 12 to 20 cycles, or 24 cycles without a rising edge
-//   clears the history and the learned threshold.
+//   clears the history and the learned threshold. The ceiling is a bit (16 cycles): a mark that
+//   fills its bit still needs a low cycle before the next rise, so two marks run together are at
+//   least 21 cycles and are still cleared.
 // - When the last 12 decoded bits equal {1010, ADDR}, WAKE rises and stays until EN falls.
 // - TEST high: CMPO shows CMP through gates (no register) once SETTLE has fallen, and each
 //   decoded bit is presented on DATA with a one-cycle STROBE. ADDR and TEST are static straps.
@@ -38,7 +40,7 @@ module nunok_logic (
 );
   localparam int SETTLE_CYCLES = 40;
   localparam int MARK_MIN = 2;     // shorter marks are glitches
-  localparam int MARK_MAX = 15;    // longer marks clear the history
+  localparam int MARK_MAX = 16;    // longer marks clear the history (a bit: two marks run together are longer)
   localparam int PERIOD_MIN = 12;  // rising-edge period window of a 16-cycle bit
   localparam int PERIOD_MAX = 20;
   localparam int GAP_MAX = 24;     // cycles without a rising edge that end a frame
@@ -80,9 +82,9 @@ module nunok_logic (
 
   // Learning and history.
   logic       learned, have_prev, pend0;
-  logic [3:0] prev_w;
-  logic [3:0] last0_w, last1_w; // latest decoded 0-mark and 1-mark
-  logic [4:0] thr_sum;     // 1-mark + 0-mark width: a mark is a 1 when 2*width > thr_sum
+  logic [4:0] prev_w;
+  logic [4:0] last0_w, last1_w; // latest decoded 0-mark and 1-mark (up to MARK_MAX)
+  logic [5:0] thr_sum;     // 1-mark + 0-mark width: a mark is a 1 when 2*width >= thr_sum
   logic [11:0] hist;
   logic [3:0] nbits;       // decoded bits held, saturates at 12
 
@@ -96,7 +98,7 @@ module nunok_logic (
   wire       gap      = listening && !cmp_s && have_edge && (since_rise >= 5'(GAP_MAX));
   wire       clear    = too_long || gap;
   // A pair that teaches the threshold: the previous valid mark at least LEARN_GAP longer.
-  wire       teach    = valid && !bad_period && have_prev && (5'(prev_w) >= w + 5'(LEARN_GAP));
+  wire       teach    = valid && !bad_period && have_prev && (prev_w >= w + 5'(LEARN_GAP));
 
   // A bit to push this cycle.
   logic push, push_bit;
@@ -111,7 +113,7 @@ module nunok_logic (
       push = 1'b1;
       // a 1 when the mark is at least the midpoint: a tie goes to 1, since the 1-marks shrink toward
       // the 0-marks as THR climbs (an all-ones frame at ss_hot) while the 0-marks do not grow
-      push_bit = ({w, 1'b0} >= {1'b0, thr_sum});
+      push_bit = ({w, 1'b0} >= thr_sum);
     end else if (teach) begin
       push = 1'b1;   // the older mark of the first teaching pair is a 1; its 0 follows next cycle
       push_bit = 1'b1;
@@ -163,16 +165,16 @@ module nunok_logic (
         have_edge  <= 1'b1;
         // Every valid mark becomes the previous one of the next pair.
         have_prev   <= 1'b1;
-        prev_w      <= w[3:0];
+        prev_w      <= w;
         if (bad_period) begin
           // Out of step: start again from this mark.
           learned <= 1'b0;
           nbits   <= '0;
         end else if (teach) begin
           // A 1-mark and the shorter mark after it: (re)learn the threshold from the pair.
-          thr_sum <= 5'(prev_w) + w;
+          thr_sum <= 6'(prev_w) + 6'(w);
           last1_w <= prev_w;
-          last0_w <= w[3:0];
+          last0_w <= w;
           if (!learned) begin
             learned <= 1'b1;
             pend0   <= 1'b1;
@@ -181,11 +183,11 @@ module nunok_logic (
           // A decoded mark: it replaces the latest mark of its class, and the threshold moves to
           // the midpoint of the latest 0 and 1, so it follows drifting widths (second review, case 1).
           if (push_bit) begin
-            last1_w <= w[3:0];
-            thr_sum <= 5'(last0_w) + w;
+            last1_w <= w;
+            thr_sum <= 6'(last0_w) + 6'(w);
           end else begin
-            last0_w <= w[3:0];
-            thr_sum <= 5'(last1_w) + w;
+            last0_w <= w;
+            thr_sum <= 6'(last1_w) + 6'(w);
           end
         end
       end

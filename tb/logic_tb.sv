@@ -29,7 +29,7 @@
 //               1-marks shrinking as in the tt and ss_hot transistor runs), on a grid of rates
 //               (-5 to +5 %) and clock phases.
 //   limits      CMP driven by the bench on the clock's falling edges, so mark widths and periods
-//               are exact cycle counts: marks of 2 and 15 cycles valid, 1 a glitch (ignored), 16
+//               are exact cycle counts: marks of 2 and 16 cycles valid, 1 a glitch (ignored), 17
 //               too long; rise-to-rise periods 12 and 20 valid, 11 and 21 not; a 1-mark at least
 //               3 cycles longer than the 0-mark teaches the threshold, 2 does not; a 1-cycle glitch
 //               in a space is ignored; a pause of 40 cycles clears the history; the two-stage
@@ -634,11 +634,11 @@ module logic_tb;
     test = 1'b0;
     nominal(5, 11);
     limit_session("nominal (5 and 11 cycles, period 16)", 1, -1, 0, 0);
-    // Mark 6 (a 1) of 15 cycles is valid, of 16 too long; its period to mark 7 is 18.
-    nominal(5, 11); lw[6] = 15; lp[6] = 18;
-    limit_session("a 1-mark of 15 cycles", 1, -1, 0, 0);
+    // Mark 6 (a 1) of 16 cycles is valid, of 17 too long; its period to mark 7 is 18.
     nominal(5, 11); lw[6] = 16; lp[6] = 18;
-    limit_session("a 1-mark of 16 cycles", 0, -1, 0, 0);
+    limit_session("a 1-mark of 16 cycles", 1, -1, 0, 0);
+    nominal(5, 11); lw[6] = 17; lp[6] = 18;
+    limit_session("a 1-mark of 17 cycles", 0, -1, 0, 0);
     // Mark 7 (a 0) of 2 cycles is valid, of 1 a glitch (the bit is lost, so no WAKE).
     nominal(5, 11); lw[7] = 2;
     limit_session("a 0-mark of 2 cycles", 1, -1, 0, 0);
