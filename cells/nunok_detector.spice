@@ -210,10 +210,10 @@ XMBC BG ENB VSSA VSSA sg13_lv_nmos w=0.15u l=2u as=0.0435p ad=0.0435p ps=0.88u p
 * it carries 1/50 of the replica's current (~0.5 nA); a lift dV of ENV multiplies that by
 * exp(dV / n U_t), whichever the corner, because VREF carries the threshold. A -30 dBm mark
 * (80-115 mV) draws a few nA of the 150 nA sink; a -10 dBm mark, where the top source can't follow
-* and VTOP collapses, is held lower and falls sooner: at ss_cold the first 1-mark's CMP fell 110 ns
-* earlier and the space after it grew from 109 to 259 ns (the frame bench, extracted cells). 1/25
-* gained 23 ns more there for 4 mV of the tt step; 1/100 two thirds of the gain. The first cut's two diodes
-* from ENV into VREF conducted by the corner's threshold: strong at ff_hot, off at ss_cold
+* and VTOP collapses, is held lower and falls sooner: at ss_cold the first 1-mark's CMP is ~110 ns
+* shorter and the low after it 265 ns against 109 (the frame bench, extracted cells). 1/25 gained
+* 23 ns more there for 4 mV of the tt step; 1/100 two thirds of the gain. The first cut's two
+* diodes from ENV into VREF conducted by the corner's threshold: strong at ff_hot, off at ss_cold
 XMCL ENV ENV CL VSSA sg13_lv_nmos w=0.15u l=3.75u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMCM CL ENV VSSA VSSA sg13_lv_nmos w=0.15u l=3.75u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * EN = 0 clamps ENV to VSSA

@@ -674,3 +674,48 @@ Each entry: what failed, the cause, the fix. Newest last.
   sample 6 with its ENV step of before (86.6 mV); quiet's ff_hot sample 6 is quiet, and at ff_hot
   only sample 34 still fails (13 of 160 in all, ss_cold 10); every frame row, the restart at every
   corner, offset_3sigma (-9.78 mV), the currents and the model's rows as before.
+
+## Detector at -10 dBm: at ss_cold the first 1-mark ran past the decoder's 15 cycles at half the clock phases
+- What: the own address at -10 dBm at ss_cold woke with the clock's first edge at 10 and 41.25 ns
+  and not at 72.5 and 103.75 ns (row wake_own_m10dbm_clock_phase, `signoff sim` on the cells of
+  47acd7b, the drawn cells extracted). The first 1-mark's CMP was 1929 ns, 15.4 cycles against the
+  decoder's ceiling of 15, and the low after it 109 ns, under one clock cycle. The frame bench's
+  one clock phase (10 ns) counted that mark as 15, so every earlier run woke.
+- Cause (saved-node reruns of the CI deck of f1f0f56, ss_cold): a -10 dBm mark draws more from
+  the chain than the top source's 200 nA (R_f alone takes ~60 nA from ENV), so VTOP falls from 0.54
+  to 0.26 V. The replica chain shares VTOP and starves, VREF falls 23 mV and ENV's sink, six times
+  the VREF diode's current, halves, just when ENV has to fall 0.25 V to THR, which starts the frame
+  at rest. ENV then crossed THR 530 ns after the carrier stopped, and the preamp came out of
+  saturation 125 ns later.
+- Measured, not kept (the devices edited in the extracted netlist; frame bench at ss_cold -10 dBm to
+  the second mark, at ss_hot and tt -30 dBm to the first mark's end): a MIM on VREF of 0.5 and 1 pF
+  held the sink (first mark 1792 and 1748 ns, the low after it 302 and 355 ns), but the ss_hot -30
+  dBm step, which sits at its 80 mV floor, fell from 80.7 to 76.2 mV with 0.5 pF (72.4 with 2 pF),
+  because at -30 dBm the sink's yielding is part of the step; with XCTOP twice the area 79.9 mV (0.5
+  pF) and 78.6 mV (1 pF). XCTOP larger alone: first mark 1958 ns (2x area), marks run together (4x).
+  The limiter 4x and 10x wider (RFIN +0.45/-0.43 and +-0.31 V): the mark lower but longer (1961 ns,
+  then run together), since THR climbed less in a lower first mark. The sink's band at 4u/4u (for
+  VREF's gate capacitance): ENV's rest ~30 mV lower, marks run together. The decoder alone: the 1929
+  ns CMP record replayed into the RTL in Icarus at 16 clock phases woke 8 of 16 with a ceiling of 15
+  and 14 of 16 with 16 or 17 (the low of 109 ns is missed at two phases and the marks run together).
+- Fix: the clamp's two devices (XMCL, XMCM; the first cut's two diodes from ENV into VREF, which
+  conducted by the corner's threshold) are now a diode from ENV to VSSA of W/L 1/50 of the VREF
+  diode's, two 0.15u/3.75u in series with their gates on ENV: ~0.5 nA at rest, e-fold per n U_t of
+  lift whatever the threshold. Alone it cost the ss_hot -30 dBm step 1.4 mV (79.3 mV); XCTOP 28u
+  square (from 23u) gives it back (80.6; 81.5 at 32.5u), and on that netlist the first -10 dBm mark
+  at ss_cold is 1817 ns and the low after it 265 ns. 1/25 gained 23 ns more at ss_cold for 4 mV of
+  the tt step. The same device count keeps the kit's mismatch draws of the later blocks. With the
+  circuit alone the first -10 dBm 1-mark is 14.5-14.6 cycles at ss_cold and the first -30 dBm one
+  about 14.4 (from 14.1), so the decoder's ceiling rose from 15 to 16 cycles, one bit: two marks run
+  together are at least 21 cycles and still clear the history, and the period window is unchanged.
+- A first cut with XCTOP 32.5u ran the whole CI (`.ci/run` on a clean clone, 3389 s, 384
+  CPU-minutes): every frame row met, the four clock phases woke (first mark 1822-1824 ns), missed
+  wakes 1 of 10,000 (8 before). But it slowed the chain's start at ss_cold: every V_C within 5 %
+  13.7 us after EN (4.3 before). The startup bench with XCTOP edited in that run's netlist: 4.2 us
+  at 23u, 8.5 at 28u; at 28u the worst corner is ss_hot's 8.6 us (9.9 before). Hence 28u.
+- Results (the CI run of 90a537b, `.ci/run` on a clean clone, the drawn cells extracted): the own
+  -10 dBm frame at ss_cold wakes at all four clock phases (first 1-mark 1817-1820 ns, 14.5 cycles);
+  every frame row met at every corner, ENV's -30 dBm step 109.0 mV at tt and 80.6 mV at ss_hot (115.3
+  and 80.7 before), the six ff_hot mismatch samples wake; missed wakes 2 of 10,000 (8 before);
+  offset_3sigma -9.77 mV; quiet_edges 10 of 160, all at ss_cold (13); V_C settling 8.2 / 8.4 / 8.7 /
+  6.7 us at tt / ss_cold / ss_hot / ff_hot (8.2 / 4.3 / 9.9 / 6.9); nunok_detector 8608.1 um2.
