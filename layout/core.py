@@ -30,6 +30,7 @@ WIRE = 0.3                     # Metal2/Metal3 wire width
 GAP = 0.9                      # Activ to Activ in a row of turned MOS: gate contact (0.48) + poly space + end cap
 TAP_H = 0.36                   # tap strip Activ height (contact 0.16 + 2 x 0.1)
 TAP_GAP = 0.55                 # tap Activ to a device's Activ (pSD of a ptap keeps 0.45 from N+ Activ)
+M5_WIDE = 0.24                 # Metal5 beside a MIM's bottom plate, a line wider than 0.39 um over more than 1.0 um (M5.e)
 
 
 def um(x):
@@ -1007,7 +1008,7 @@ def detector():
         d.line(net, M2, y_band[net], x_exit, band_x[net] + 0.25)
 
     # MIMs. Row A: XCG2 | XCC1 over XCC2 | XCG4 | XCTUNE
-    y_a = um(y_rf + 0.31 + 0.22 + 0.6)
+    y_a = um(y_rf + 0.31 + M5_WIDE + 0.6)
     cg2 = mim(d, 18.26, 2.0, y_a)
     # TopMetal1 plates 1.64 apart at least (TM1.b); XCC1's and XCC2's plates reach nearly to their MIMs' sides
     cc1 = Cap(d, CC_W, CC_L)
@@ -1042,7 +1043,7 @@ def detector():
         assert spans[key][0] <= y <= spans[key][1]
         d.stack(rx[key], um(y), 3, 5)
     # G2's and G4's top plates: a TopMetal1 tab up from the plate to a TopVia1 over the row's Metal5, its riser
-    y_isl = um(cg2.metal5.top + 0.22 + 0.31)
+    y_isl = um(cg2.metal5.top + M5_WIDE + 0.31)
     for key, c, xt in ((("G2", 1), cg2, um(rx[("G2", 1)] - 0.6)), (("G4", 2), cg4, um(cg4.plate.left + 1.0))):
         top_via(d, xt, y_isl, rx[key], 3)
         d.box(TM1, xt - 0.82, c.plate.top - 1.0, xt + 0.82, y_isl)
@@ -1060,7 +1061,7 @@ def detector():
             yb4 = um(c.bottom + 0.5)
             d.stack(um(c.left + 0.5), yb4, 4, 5)
             d.line(bot_net, M4, yb4, x0, um(c.left + 0.75))
-            yt = um(max(c.metal5.top + 0.22 + 0.31, y_top + 0.7))
+            yt = um(max(c.metal5.top + M5_WIDE + 0.31, y_top + 0.7))
             y_top = yt
             xt = um(c.right - 2.0)
             top_via(d, xt, yt, um(xt - 0.8), 4)
@@ -1072,7 +1073,7 @@ def detector():
 
     y_b = um(y_isl + 0.82 + 1.64 - 0.31 + 0.1)
     row_b = mim_row([(18.64, "H2", "R1"), (18.26, "G3", "V1"), (18.64, "H3", "R2"), (6.0, "V1", "VSSA")], y_b)
-    y_c = um(max(c.metal5.top for c in row_b) + 0.22 + 0.62 + 0.82 + 1.64 - 0.31 + 0.1)
+    y_c = um(max(c.metal5.top for c in row_b) + M5_WIDE + 0.62 + 0.82 + 1.64 - 0.31 + 0.1)
     mim_row([(18.64, "H4", "R3"), (14.1, "G1", "VTOP"), (28.0, "VTOP", "VSSA"), (12.0, "IB", "ENB")], y_c)
 
     # the risers
