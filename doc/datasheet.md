@@ -10,7 +10,7 @@ devices, rhigh, rsil and cap_cmim; the detector, threshold network and preamp ar
 OpenROAD flow; a real-number SystemVerilog model (`model/nunok_afe_model.sv`) stands for the
 core in the chip's simulations.
 
-The tables and plots below are from the CI run of 90a537b, as is the README's results table.
+The tables and plots below are from the CI run of 63c67b7, as is the README's results table.
 
 Where the figures come from. Every figure below names its run. "Transistors" means ngspice with the
 detector, threshold and preamp extracted from their layouts (Magic, capacitance only) and the bias
@@ -45,7 +45,7 @@ signoff's run folder named there; the text around them is written by hand.
 ```
 
 Timing from EN's rise: the bias settles and ENV reaches its rest within about 1 us at tt; at ss_cold
-the bias row reads 5.38 us, missed against its 5 us (CI run of 90a537b); SETTLE is high for 40
+the bias row reads 5.38 us, missed against its 5 us (CI run of 63c67b7); SETTLE is high for 40
 cycles after the reset's two-cycle release (5.25 us), THR tracking ENV; a frame may start 10 us
 after EN rises; WAKE rises about 24 us after the frame starts (35.9 us after EN in the tt frame
 below).
@@ -56,13 +56,13 @@ below).
 
 | Use case | Shown by | Result |
 |---|---|---|
-| Wake on the own address at -30 dBm, ignore one bit off | the frame bench on transistors with the logic in Icarus (d_cosim), every corner; the model's 10,000 + 100,000 random frames at tt | see the table below: met at every corner on transistors, and at -10 dBm at ss_cold at four clock phases (CI run of 90a537b); the model misses 2 of 10,000 own frames at tt |
-| Listen again 10 us after EN rises | the restart bench (-10 dBm burst, EN low 10 us, own frame 10 us after EN) at tt in CI; every corner by `make restart-corners` (README) | met at every corner (restart_wake at tt in the CI run of 90a537b; the other corners in the README's recorded run) |
+| Wake on the own address at -30 dBm, ignore one bit off | the frame bench on transistors with the logic in Icarus (d_cosim), every corner; the model's 10,000 + 100,000 random frames at tt | see the table below: met at every corner on transistors, and at -10 dBm at ss_cold at four clock phases (CI run of 63c67b7); the model misses 2 of 10,000 own frames at tt |
+| Listen again 10 us after EN rises | the restart bench (-10 dBm burst, EN low 10 us, own frame 10 us after EN) at tt in CI; every corner by `make restart-corners` (README) | met at every corner (restart_wake at tt in the CI run of 63c67b7; the other corners in the README's recorded run) |
 | Production test | the tester's routine (`tb/tester.sv`) in Icarus against the model at each corner: the word read on DATA/STROBE at -30 dBm, then 200 us with no input | see tester rows below |
 
 ## What is not met, and why
 
-Each stands in `signoff/pending` with its figures (the CI run of 90a537b); `doc/failures.md` holds
+Each stands in `signoff/pending` with its figures (the CI run of 63c67b7); `doc/failures.md` holds
 the attempts.
 - Quiet start-up fails: with no input, CMP must show no edge once SETTLE falls. At ss_cold 10 of 40
   mismatch samples show 2-4 edges (tt, ss_hot and ff_hot: none). At ss_cold a part with no mismatch
@@ -77,10 +77,10 @@ the attempts.
 - The detector's V_C settling: every V_C within 5 % 6.7-8.7 us after EN against 3.
 - The logic bench: one check of 2587, an all-ones frame with the ss_hot mark widths at +5 % rate,
   where the 1- and 0-marks read the same width after the synchroniser.
-- CI's 30-minute aim and the plan's 170 CPU-minutes: 3693 s and 419 CPU-minutes (README).
+- CI's 30-minute aim and the plan's 170 CPU-minutes: 3097 s and 349 CPU-minutes (README).
 
 Outside `signoff/pending`, an aim of the plan: about 150 cells for the logic; the routed logic has
-479 cells (429 after synthesis, 75 flops; the flow bench in the CI run of 90a537b).
+479 cells (429 after synthesis, 75 flops; the flow bench in the CI run of 63c67b7).
 
 ## The model and its honesty
 
@@ -97,7 +97,7 @@ square-law limit (its two constants run to large values whose ratio alone counts
 ![Preamp-comparator offset, 40 mismatch samples a corner](offset_hist.png)
 
 Model against the transistors' whole-circuit frames (the table 'WAKE, model against the transistor
-frame runs' below): in the CI run of 90a537b they agree at every corner and case. Its rows (step
+frame runs' below): in the CI run of 63c67b7 they agree at every corner and case. Its rows (step
 within 25 %, the tester's routine) hold.
 
 ## Layout
@@ -110,7 +110,7 @@ Liberty with a 5 % derate in the table below (flow bench).
 
 ## Tables
 
-<!-- generated:begin (scripts/datasheet.py from the run folder of the CI run of 90a537b (a clean clone's build/signoff/nunok); the frame plot from a saved-node rerun of that run's tt -30 dBm deck; do not edit by hand) -->
+<!-- generated:begin (scripts/datasheet.py from the run folder of the CI run of 63c67b7 (a clean clone's build/signoff/nunok); the frame plot from a saved-node rerun of that run's tt -30 dBm deck; do not edit by hand) -->
 
 ### Electrical table: every row at each corner (the worst value there), values.csv of that run
 
@@ -121,11 +121,11 @@ Liberty with a 5 % derate in the table below (flow bench).
 | wake_own_m10dbm: own address at -10 dBm raises WAKE (every corner) | >= 1 |  | 1 | 1 | 1 | 1 | 1 | 1 |
 | wake_other_m30dbm: a frame one bit away at -30 dBm leaves WAKE low (typical) | <= 0 |  | 0 | - | - | - | 0 | 0 |
 | wake_own_m36dbm: stretch: own address at -36 dBm raises WAKE (typical) | >= 1 (stretch) |  | 1 | - | - | - | 1 | 1 |
-| offset_3sigma: preamp-comparator input offset, mean +- 3 sigma, before trim | >= -10 and <= 10 | mV | -8.458 (2 values) | -8.215 (2 values) | -8.695 (2 values) | -9.773 (2 values) | -9.773 | 8.612 |
+| offset_3sigma: preamp-comparator input offset, mean +- 3 sigma, before trim | >= -10 and <= 10 | mV | -8.464 (2 values) | -8.225 (2 values) | -8.697 (2 values) | -9.774 (2 values) | -9.774 | 8.61 |
 | listen_current: listening analog current, no input | <= 1.5 | uA | 0.8616 | - | - | - | 0.8616 | 0.8616 |
 | powerdown_current: analog power-down current, EN low | <= 50 | nA | - | - | - | 32.3 | 32.3 | 32.3 |
-| bias_startup: every bias current within 5% of its final value, after EN rises and after a supply ramp with EN high (the worse) | <= 5 | us | 1.72 | 5.377 | 1.754 | 1.799 | 1.72 | 5.377 |
-| model_envelope_agreement: model envelope step at -30 dBm against the transistors | <= 25 | % | 3.559 | 0.6863 | 1.938 | 8.187 | 0.6863 | 8.187 |
+| bias_startup: every bias current within 5% of its final value, after EN rises and after a supply ramp with EN high (the worse) | <= 5 | us | 1.72 | 5.377 | 1.754 | 1.8 | 1.72 | 5.377 |
+| model_envelope_agreement: model envelope step at -30 dBm against the transistors | <= 25 | % | 3.559 | 0.6706 | 1.929 | 8.194 | 0.6706 | 8.194 |
 | missed_wakes: missed wakes in 10,000 random own-address frames at -30 dBm, 5% rate offset, noise from .noise (below 1e-3) | <= 9 |  | 2 | - | - | - | 2 | 2 |
 | false_wakes: stretch: false wakes in 100,000 random off-address frames at -30 dBm (below 1e-4) | <= 9 (stretch) |  | 0 | - | - | - | 0 | 0 |
 | tester_word: production test: decoded bits read on DATA with STROBE at -30 dBm, wrong bits | <= 0 |  | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -141,12 +141,12 @@ Liberty with a 5 % derate in the table below (flow bench).
 | wake_all_ones_m30dbm: an all-ones address (THR nearest the mark) at -30 dBm raises WAKE, every corner (second review, case 1) | >= 1 |  | 1 | 1 | 1 | 1 | 1 | 1 |
 | wake_own_m30dbm_mismatch: own address at -30 dBm raises WAKE, six mismatch samples at ff_hot | >= 1 |  | - | - | - | 1 (6 values) | 1 | 1 |
 | wake_own_m10dbm_clock_phase: own address at -10 dBm raises WAKE at four phases of the 8 MHz clock a quarter period apart (first edge at 10, 41.25, 72.5 and 103.75 ns) | >= 1 |  | - | 1 (4 values) | - | - | 1 | 1 |
-| env_step_m30dbm: ENV's step for the own frame's first -30 dBm 1-mark, every corner (the plan's section Detector headroom: the all-ones case needs it) | >= 80 | mV | 109 | 94.51 | 80.62 | 89.03 | 80.62 | 109 |
+| env_step_m30dbm: ENV's step for the own frame's first -30 dBm 1-mark, every corner (the plan's section Detector headroom: the all-ones case needs it) | >= 80 | mV | 109 | 94.51 | 80.63 | 89.03 | 80.63 | 109 |
 | env_step_m30dbm_tt: ENV's step for the own frame's first -30 dBm 1-mark at the typical corner | >= 100 | mV | 109 | - | - | - | 109 | 109 |
-| detector_vc_settle: every detector V_C within 5 % of its listening value 3 us after EN rises from power-up, inside SETTLE (the plan's section Detector headroom; after EN low for 10 us and 1 ms: the detector's block bench) | <= 3 | us | 8.23 | 8.372 | 8.719 | 6.726 | 6.726 | 8.719 |
+| detector_vc_settle: every detector V_C within 5 % of its listening value 3 us after EN rises from power-up, inside SETTLE (the plan's section Detector headroom; after EN low for 10 us and 1 ms: the detector's block bench) | <= 3 | us | 8.236 | 8.367 | 8.717 | 6.736 | 6.736 | 8.717 |
 | restart_wake: own frame at -30 dBm 10 us after EN rises, after EN fell during a -10 dBm mark (review R7) | >= 1 |  | 1 | - | - | - | 1 | 1 |
 | quiet_edges: no CMP edge with no input once SETTLE falls, nor CMP high at its fall or at the end, 18 us after it, mismatch samples (review R2) | <= 0 |  | 0 (40 values) | 4 (40 values) | 0 (40 values) | 0 (40 values) | 0 | 4 |
-| thr_env_rest: THR less ENV at rest with no input, every corner (the plan's threshold: no DC through R_f, THR within 1 mV of ENV's rest) | >= -1 and <= 1 | mV | 0.008974 | 0.00389 | 0.004317 | 0.02207 | 0.00389 | 0.02207 |
+| thr_env_rest: THR less ENV at rest with no input, every corner (the plan's threshold: no DC through R_f, THR within 1 mV of ENV's rest) | >= -1 and <= 1 | mV | 0.008977 | 0.003895 | 0.004319 | 0.02207 | 0.003895 | 0.02207 |
 | rfin_max_m10dbm: RFIN's positive peak at -10 dBm, held by the limiter below ESD conduction (review R4) | <= 0.4 | V | 0.4759 | 0.5359 | 0.4981 | 0.4026 | 0.4026 | 0.5359 |
 | rfin_min_m10dbm: RFIN's negative peak at -10 dBm, held by the limiter below ESD conduction (review R4) | >= -0.4 | V | -0.4495 | -0.5093 | -0.4727 | -0.3783 | -0.5093 | -0.3783 |
 | logic_cases: the second review's logic cases: back-to-back frames (case 2), CMPO quiet while SETTLE is high (case 3) | <= 0 |  | 0 | - | - | - | 0 | 0 |
@@ -155,10 +155,10 @@ Liberty with a 5 % derate in the table below (flow bench).
 
 | Corner | -40 dBm tr / model (mV) | -35 dBm tr / model (mV) | -30 dBm tr / model (mV) | -25 dBm tr / model (mV) | -20 dBm tr / model (mV) | -10 dBm tr / model (mV) | error at -30 dBm |
 |---|---|---|---|---|---|---|---|
-| tt | 13.8 / 13.8 | 39.7 / 39.1 | 100.1 / 96.6 | 205.1 / 197.4 | 299.2 / 302.5 | 360.3 / 360.1 | -3.6 % |
-| ss_cold | 10.9 / 10.8 | 31.7 / 31.7 | 81.6 / 81.1 | 167.7 / 161.8 | 240.3 / 243.6 | 293.2 / 290.5 | -0.7 % |
-| ss_hot | 8.4 / 8.3 | 25.1 / 24.8 | 68.8 / 67.4 | 160.3 / 156.2 | 274.8 / 275.5 | 335.8 / 335.6 | -1.9 % |
-| ff_hot | 10.9 / 11.0 | 33.7 / 32.3 | 91.0 / 83.6 | 177.1 / 168.9 | 241.7 / 252.7 | 324.8 / 320.9 | -8.2 % |
+| tt | 13.8 / 13.8 | 39.7 / 39.1 | 100.2 / 96.6 | 205.1 / 197.4 | 299.2 / 302.5 | 360.3 / 360.1 | -3.6 % |
+| ss_cold | 10.9 / 10.9 | 31.7 / 31.8 | 81.6 / 81.1 | 167.7 / 161.8 | 240.3 / 243.6 | 293.2 / 290.5 | -0.7 % |
+| ss_hot | 8.4 / 8.3 | 25.1 / 24.8 | 68.8 / 67.4 | 160.4 / 156.2 | 274.8 / 275.5 | 335.8 / 335.6 | -1.9 % |
+| ff_hot | 10.9 / 11.0 | 33.7 / 32.3 | 91.0 / 83.6 | 177.1 / 168.9 | 241.6 / 252.7 | 324.8 / 320.9 | -8.2 % |
 
 ### WAKE, model against the transistor frame runs (frame bench; model bench's model_frame_tb)
 
@@ -175,7 +175,7 @@ Where the model and the transistors differ: nowhere.
 
 | Corner | Samples | Mean (mV) | Sigma (mV) |
 |---|---|---|---|
-| tt | 40 | -0.18 | 2.76 |
+| tt | 40 | -0.19 | 2.76 |
 | ss_cold | 40 | -0.08 | 2.71 |
 | ss_hot | 40 | -0.23 | 2.82 |
 | ff_hot | 40 | -0.58 | 3.06 |
