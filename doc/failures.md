@@ -719,3 +719,16 @@ Each entry: what failed, the cause, the fix. Newest last.
   and 80.7 before), the six ff_hot mismatch samples wake; missed wakes 2 of 10,000 (8 before);
   offset_3sigma -9.77 mV; quiet_edges 10 of 160, all at ss_cold (13); V_C settling 8.2 / 8.4 / 8.7 /
   6.7 us at tt / ss_cold / ss_hot / ff_hot (8.2 / 4.3 / 9.9 / 6.9); nunok_detector 8608.1 um2.
+
+## Layout: Metal5 islands 0.22 um from the MIMs' bottom plates (rule M5.e)
+- What: in the detector, nine Metal5 islands under the top plates' TopVia1 pads (0.62 um wide,
+  1.16-1.36 um long) stood 0.22 um from the MIMs' bottom plates over their whole length. M5.e asks
+  0.24 um beside a line wider than 0.39 um over a parallel run of more than 1.0 um. Found by a
+  KLayout run filed with the issues; the DRC that signoff runs passed the cell.
+- Cause: layout/core.py spaced those islands 0.22 um from the plates, above Metal5's plain space
+  (M5.b, 0.21 um) but under the 0.24 um that the plates, wider than 0.39 um, call for.
+- Fix (63c67b7): M5_WIDE = 0.24 um beside the plates. A KLayout region check of M1.e, M1.f, Mn.e
+  and Mn.f on the three drawn cells, run by hand, finds none; DRC and LVS pass in signoff, the
+  detector's block bench 86.1 mV at ss_cold (limit 60); the whole CI run of 63c67b7 gives
+  90a537b's figures to the last digit quoted or one off in it (the first -10 dBm 1-mark at
+  ss_cold 1817-1819 ns, 1817-1820 before).
